@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# Burst bench
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from semburst import channel, measure, spice  # noqa: E402
+
+environment = spice.corner_environment()
+folder = Path(environment["SIGNOFF_DIR"])
+header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
+
+# Map vint against TIA offset
+print("burst bench: closed-loop DC map", flush=True)
+offsets = np.linspace(-0.06, 0.06, 49)
+log = spice.run(channel.dc_map_deck(header, netlist, offsets), folder, "dcmap")
+table = spice.read_table(folder / "dcmap.txt", ["vint", "vout"])
+dcmap = channel.DcMap(table["x"], table["vint"], table["vout"], channel.parse_value(log, "chain_gain"))
+
+# Schedule two bursts of opposite offset
+edges = channel.clock_edges(400)
+first = channel.Burst(start=edges[45] - channel.CLOCK / 2, offset=+channel.OFFSET)
+reset_at = edges[int((first.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
+second = channel.Burst(start=reset_at + 10 * channel.CLOCK, offset=-channel.OFFSET)
+t_end = second.end + 2e-9
+starts = channel.pulse_events(first.start, 1) + channel.pulse_events(second.start, 1)
+resets = channel.pulse_events(reset_at, 1)
+pd_events = [(30e-9, 0)]
+
+print("burst bench: transient with the sequencer", flush=True)
+text = channel.deck(header, netlist, vcm_in, [first, second], t_end, pd_events, starts, resets, tstep=40e-12)
+spice.run(text, folder, "channel")
+wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
+
+# Judge both bursts
+results = []
+for burst in (first, second):
+    t_ref = measure.crossing(wave["x"], wave["start"], 0.5 * wave["start"].max(), "rise", after=burst.start - 1e-9)
+    results.append(channel.burst_figures(wave, dcmap, burst, t_ref, channel.WINDOW))
+
+for name, result in zip(("pos", "neg"), results):
+    print(f"settle_{name}_ns = {result['settle'] * 1e9:.3f}")
+    print(f"at_bw_{name}_mv = {result['at_bw'] * 1e3:.4f}")
+    print(f"errors_{name} = {result['errors']}")
+    print(f"final_{name}_mv = {result['final'] * 1e3:.4f}")
+print(f"static_pos_mv = {dcmap.static_residual(channel.OFFSET) * 1e3:.4f}")
+print(f"static_neg_mv = {dcmap.static_residual(-channel.OFFSET) * 1e3:.4f}")
+print(f"chain_gain_vv = {dcmap.gain:.2f}")
+worst = channel.combine(results)
+print(f"at_bw_mv = {worst['at_bw'] * 1e3:.4f}")
+print(f"settle_ns = {worst['settle'] * 1e9:.3f}")
+print(f"errors = {worst['errors']}")
+print(f"swing_mvpp = {worst['swing'] * 1e3:.1f}")
+print(f"cid_shift_mv = {worst['cid'] * 1e3:.4f}")

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# Wake-up bench
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from semburst import channel, measure, spice  # noqa: E402
+
+environment = spice.corner_environment()
+folder = Path(environment["SIGNOFF_DIR"])
+header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
+
+# Map vint against TIA offset
+print("wake bench: closed-loop DC map", flush=True)
+offsets = np.linspace(-0.06, 0.06, 49)
+log = spice.run(channel.dc_map_deck(header, netlist, offsets), folder, "dcmap")
+table = spice.read_table(folder / "dcmap.txt", ["vint", "vout"])
+dcmap = channel.DcMap(table["x"], table["vint"], table["vout"], channel.parse_value(log, "chain_gain"))
+
+# Release pd with burst_start in the same cycle
+# The burst's PRBS7 window is stretched to 240 ns, because the wake-up criterion is
+# judged from pd falling and must see the whole settling inside PRBS7 data.
+edges = channel.clock_edges(200)
+t_pd = edges[15] - channel.CLOCK / 2
+burst = channel.Burst(start=t_pd, offset=+channel.OFFSET, lead=0.0, window=240e-9, with_runs=False)
+t_end = t_pd + 200e-9
+print("wake bench: transient from power-down", flush=True)
+text = channel.deck(header, netlist, vcm_in, [burst], t_end, [(t_pd, 0)],
+                    channel.pulse_events(t_pd, 1), [], tstep=10e-12)
+spice.run(text, folder, "channel")
+wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
+
+# Judge from pd falling
+result = channel.burst_figures(wave, dcmap, burst, t_pd, 195e-9)
+print(f"clear_release_ns = {(result['t_clear'] - t_pd) * 1e9:.2f}")
+print(f"final_mv = {result['final'] * 1e3:.4f}")
+print(f"wake_ns = {result['settle'] * 1e9:.3f}")

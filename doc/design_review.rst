@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again by a second reading of the plan and the
+specification. The tables below keep each fault that was shown, how it was fixed, and the test or
+run that covers it now. Rows of the project's own configuration are named by their row name in
+the sign-off configuration.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - At ss_cold an EF plus a CML pair leaves about 0.15 V for the tails of g2 and the driver,
+       so a plain hv NMOS tail falls into triode.
+     - high
+     - The input stage drives g1 directly. The g2 and driver tails are wide, and their references
+       work at the tail's VDS through an 8 kohm rppd between gate and drain.
+     - headroom bench, row tail_margin (50 mV or more) at every corner
+   * - DR-2
+     - settle_ns counted the identical-digit runs, so it read the end of a run.
+     - high
+     - settle_ns is judged inside a PRBS7-only window of 120 ns, and the runs follow it.
+       cid_shift_mv is taken from the residual at the start of each run.
+     - burst bench structure, tests/test_measure.py (late excursion outside the window)
+   * - DR-3
+     - Remainder, frozen ripple, kick and static residual added to 1.0 to 1.2 mV at 30 to 40 ns.
+     - high
+     - Sensing at outp/outn, tau_fast under 4.5 ns, fast_count 9, a ramped fast cell and
+       tau_slow of 150 ns or more.
+     - burst_settling at every corner; the burst bench prints the residual at the fall of
+       bw_switch (at_bw_mv); rows tau_fast and tau_slow
+   * - DR-4
+     - An HBT injection pair loaded vint through its base current, so T0 fell to 17 at ss_hot.
+     - high
+     - The injection pair is hv NMOS, and every load on vint counts in R_vint.
+     - rows static_residual and r_vint (10 Mohm or more) at every corner
+   * - DR-5
+     - The driver's HBTs sat outside the loop, so their mismatch broke the residual budget.
+     - high
+     - The integrator senses outp/outn through series rppd, and every matched device is its own
+       instance.
+     - residual_offset (30 seeds)
+   * - DR-6
+     - Taking the larger of the two polarities per seed turned the finite-gain term into spread.
+     - medium
+     - residual_mv is the residual at +20 mV; residual_neg_mv stands beside it.
+     - offset_dc bench, row residual_offset_negative
+   * - DR-7
+     - The fast Gm cell slewed over the sense swing.
+     - medium
+     - Each cell's tail is at least 2 Gm times 0.3 V (the fast tail is 360 uA for 480 uS).
+     - int_gm bench, row gm_linearity
+   * - DR-8
+     - The null moves when the fast cell turns off.
+     - medium
+     - The two cells use the same pair geometry as separate instances.
+     - offset_dc bench, row mode_shift (30 seeds)
+   * - DR-9
+     - A start during the wake count survived a pd cycle, and a start with burst_reset was
+       dropped.
+     - medium
+     - pd clears the pending start, and a start during a burst or with burst_reset restarts the
+       sequence.
+     - tests/burst_seq_tb.sv (seq_bench), with fast_count and wake_count at 0 and 31
+   * - DR-10
+     - Without vddl the level shifter kept whatever state mismatch gave it.
+     - medium
+     - A detector of vddl absence switches a keeper that asserts y.
+     - ls bench, row level_shifter_no_vddl
+   * - DR-11
+     - Self-heating adds a pole near tau_fast, against the 10 % model agreement row.
+     - medium
+     - High-dissipation HBTs use Nx of 4 or more. The model with its thermal state is not built
+       yet.
+     - model_agreement row, pending with the model
+   * - DR-12
+     - A PTAT driver tail left 310 to 390 mVpp at ss_cold.
+     - medium
+     - The driver's tail comes from the temperature-constant reference.
+     - output_swing at every corner, headroom bench
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The chain's own mismatch offset, about 12 mV at 3 sigma, adds to the burst's 20 mV, and no
+       row settles a burst with it.
+     - high
+     - Not built yet. The burst bench runs without mismatch.
+     - pending (burst with the worst offset)
+   * - 2
+     - A burst_start held for more than one cycle restarted the sequence every cycle.
+     - medium
+     - burst_start counts on its rising edge, detected without added latency.
+     - tests/burst_seq_tb.sv: starts held for 8 cycles, a whole burst and through wake-up
+   * - 3
+     - Data of 10 mVpp compresses the chain, so the loop gain near zero offset drops.
+     - medium
+     - The burst bench runs the real chain with PRBS7 data, so the settling figure contains the
+       compression.
+     - burst_settling at every corner
+   * - 4
+     - A start given together with a late pd release was lost.
+     - medium
+     - pd passes a two-flop synchroniser, and a start seen in the last three cycles before pd is
+       seen low becomes pending.
+     - tests/burst_seq_tb.sv: pd edge swept across a clock period in 200 ps steps
+   * - 5
+     - Stability of the integrator's CMFB and of the bandgap loop was never shown.
+     - medium
+     - Both loops are broken and measured with their real loads.
+     - rows cmfb_margin_fast, cmfb_margin_slow, cmfb_margin_clear and bandgap_margin

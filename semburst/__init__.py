@@ -1,0 +1,1 @@
+"""Measurements and bench helpers for the SemBurstLimiter macro."""

@@ -1,0 +1,53 @@
+"""ngspice runs for command benches"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+
+ERROR_WORDS = ("error", "timestep too small", "singular matrix", "simulation interrupted", "aborted")
+
+
+def corner_environment():
+    """The corner and run folder that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def run(deck_text, folder, name, timeout_minutes=25):
+    """Write a deck, run ngspice in batch mode on one thread, and fail on any error line."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"running {deck.name}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout_minutes * 60)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if any(word in line.lower() for word in ERROR_WORDS) and "errors = " not in line.lower()
+           and not line.lower().startswith("warning")]
+    if result.returncode != 0 or bad:
+        raise MeasurementError(f"ngspice failed in {deck.name}: " + (bad[0] if bad else f"exit {result.returncode}"))
+    return text
+
+
+def read_table(path, columns):
+    """Read a wrdata file: pairs of (x, value) columns, one pair a vector."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"missing simulation output {path.name}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise MeasurementError(f"{path.name} has {data.shape[1]} columns, expected {2 * len(columns)}")
+    table = {"x": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    return table

@@ -7,7 +7,7 @@ PYTHON ?= python3
 IVERILOG := iverilog -g2012
 COSIM := build/rtl/burst_seq_cosim.vvp
 
-.PHONY: all rtl sim corners mc logic seq-bench seq-reset test unit signoff model layout drc lvs pex datasheet clean
+.PHONY: all rtl sim corners mc logic flow seq-bench seq-reset test unit signoff model layout drc lvs pex datasheet clean
 
 all: rtl
 
@@ -39,8 +39,10 @@ seq-reset:
 	$(IVERILOG) -o build/rtl/burst_seq_reset_tb.vvp rtl/burst_seq.sv tests/burst_seq_reset_tb.sv
 	vvp -n build/rtl/burst_seq_reset_tb.vvp
 
-logic: seq-bench seq-reset
-	@echo "logic: the OpenROAD flow of the sequencer is not built yet (signoff/pending)"; exit 1
+flow:
+	bash flow/run.sh
+
+logic: seq-bench seq-reset flow
 
 # Unit tests, then the sign-off of every configuration
 unit:

@@ -25,7 +25,7 @@ dcmap = channel.DcMap(table["x"], table["vint"], table["vout"], channel.parse_va
 # The burst's PRBS7 window is stretched to 240 ns, because the wake-up criterion is
 # judged from pd falling and must see the whole settling inside PRBS7 data.
 edges = channel.clock_edges(200)
-t_pd = edges[15] - channel.CLOCK / 2
+t_pd = edges[30] - channel.CLOCK / 2
 burst = channel.Burst(start=t_pd, offset=+channel.OFFSET, lead=0.0, window=240e-9, with_runs=False)
 t_end = t_pd + 200e-9
 print("wake bench: transient from power-down", flush=True)

@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 # Burst bench
+import argparse
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semburst import channel, measure, spice  # noqa: E402
+
+parser = argparse.ArgumentParser(description="two bursts of opposite offset through the whole channel")
+parser.add_argument("--offset-mv", type=float, default=channel.OFFSET * 1e3,
+                    help="magnitude of each burst's offset at the input pins")
+offset = parser.parse_args().offset_mv * 1e-3
 
 environment = spice.corner_environment()
 folder = Path(environment["SIGNOFF_DIR"])
@@ -16,16 +21,13 @@ vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
 
 # Map vint against TIA offset
 print("burst bench: closed-loop DC map", flush=True)
-offsets = np.linspace(-0.06, 0.06, 49)
-log = spice.run(channel.dc_map_deck(header, netlist, offsets), folder, "dcmap")
-table = spice.read_table(folder / "dcmap.txt", ["vint", "vout"])
-dcmap = channel.DcMap(table["x"], table["vint"], table["vout"], channel.parse_value(log, "chain_gain"))
+dcmap = channel.run_dc_map(header, netlist, folder)
 
 # Schedule two bursts of opposite offset
 edges = channel.clock_edges(400)
-first = channel.Burst(start=edges[45] - channel.CLOCK / 2, offset=+channel.OFFSET)
+first = channel.Burst(start=edges[45] - channel.CLOCK / 2, offset=+offset)
 reset_at = edges[int((first.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
-second = channel.Burst(start=reset_at + 10 * channel.CLOCK, offset=-channel.OFFSET)
+second = channel.Burst(start=reset_at + 10 * channel.CLOCK, offset=-offset)
 t_end = second.end + 2e-9
 starts = channel.pulse_events(first.start, 1) + channel.pulse_events(second.start, 1)
 resets = channel.pulse_events(reset_at, 1)
@@ -47,8 +49,8 @@ for name, result in zip(("pos", "neg"), results):
     print(f"at_bw_{name}_mv = {result['at_bw'] * 1e3:.4f}")
     print(f"errors_{name} = {result['errors']}")
     print(f"final_{name}_mv = {result['final'] * 1e3:.4f}")
-print(f"static_pos_mv = {dcmap.static_residual(channel.OFFSET) * 1e3:.4f}")
-print(f"static_neg_mv = {dcmap.static_residual(-channel.OFFSET) * 1e3:.4f}")
+print(f"static_pos_mv = {dcmap.static_residual(offset) * 1e3:.4f}")
+print(f"static_neg_mv = {dcmap.static_residual(-offset) * 1e3:.4f}")
 print(f"chain_gain_vv = {dcmap.gain:.2f}")
 worst = channel.combine(results)
 print(f"at_bw_mv = {worst['at_bw'] * 1e3:.4f}")

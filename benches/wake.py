@@ -4,10 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from semburst import channel, measure, spice  # noqa: E402
+from semburst import channel, spice  # noqa: E402
 
 environment = spice.corner_environment()
 folder = Path(environment["SIGNOFF_DIR"])
@@ -16,10 +15,7 @@ vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
 
 # Map vint against TIA offset
 print("wake bench: closed-loop DC map", flush=True)
-offsets = np.linspace(-0.06, 0.06, 49)
-log = spice.run(channel.dc_map_deck(header, netlist, offsets), folder, "dcmap")
-table = spice.read_table(folder / "dcmap.txt", ["vint", "vout"])
-dcmap = channel.DcMap(table["x"], table["vint"], table["vout"], channel.parse_value(log, "chain_gain"))
+dcmap = channel.run_dc_map(header, netlist, folder)
 
 # Release pd with burst_start in the same cycle
 # The burst's PRBS7 window is stretched to 240 ns, because the wake-up criterion is

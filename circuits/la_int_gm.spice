@@ -8,46 +8,64 @@ xrsense_n senn sense_n vss rppd w=2u l=7.3u b=0
 * Reference diode
 xmbias ib_gm ib_gm bias_source vss sg13_hv_nmos w=10u l=1u ng=2 ; 50 uA at 5 uA/um
 xrbias bias_source vss vss rppd w=2u l=30.8u b=0 ; 0.2 V, every NMOS mirror drops the same
-xcbias ib_gm vss cap_cmim w=20u l=20u
+
+* Enable from the reference current
+* The reference divider opens when ib_gm is pulled to vss, and every other string is a mirror of
+* ib_gm, so power-down costs only leakage.
+xmenable enable_b ib_gm vss vss sg13_hv_nmos w=1u l=1u ng=1 ; outruns the weak pull-up once ib_gm is up
+xmenable_load enable_b vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 ; about 2 uA when enabled
 
 * Ramp of the fast bias line
 * The fast line charges from its own replica diode and discharges to vss through the same
-* resistor, so the fast tail follows an RC edge of about 8 ns and ib_gm does not sag.
-xmramp_feed ramp_pbias ib_gm ramp_feed_source vss sg13_hv_nmos w=2u l=1u ng=1 ; 10 uA
-xrramp_feed ramp_feed_source ramp_feed_switch vss rppd w=0.5u l=38.5u b=0
-xmramp_feed_switch ramp_feed_switch bw vss vss sg13_hv_nmos w=10u l=0.5u ng=1 ; no current in payload
-xmramp_pdiode ramp_pbias ramp_pbias vcc vcc sg13_hv_pmos w=8u l=2u ng=1
-xmramp_source ramp_drive ramp_pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=2 ; 50 uA into the replica
+* resistor, so the fast tail follows an RC edge of about 8 ns and ib_gm does not sag. The
+* transmission gate shorts the resistor while bw is high, so only the turn-off is ramped.
+xmramp_source ramp_switch pmaster ramp_source_source vcc sg13_hv_pmos w=20u l=1u ng=2 ; 50 uA into the replica
+xrramp_source vcc ramp_source_source vss rppd w=1u l=7.7u b=0 ; 0.1 V like the master diode
+xmramp_switch ramp_switch bwb ramp_drive vcc sg13_hv_pmos w=10u l=0.5u ng=1 ; no current in payload
 xmramp_diode ramp_drive ramp_drive ramp_diode_source vss sg13_hv_nmos w=10u l=1u ng=2 ; replica of the reference diode
 xrramp_diode ramp_diode_source vss vss rppd w=2u l=30.8u b=0
 xmramp_clamp ramp_drive bwb vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 xrramp ramp_drive ramp_gate vss rppd w=0.5u l=15.4u b=0 ; 8k with xcramp sets the ramp
-xcramp ramp_gate vss cap_cmim w=10u l=10u
+xcramp ramp_gate vss cap_cmim w=7u l=7u
+xmramp_bypass_n ramp_drive bw ramp_gate vss sg13_hv_nmos w=2u l=0.5u ng=1 ; small, its gate charge kicks the ramp
+xmramp_bypass_p ramp_drive bwb ramp_gate vcc sg13_hv_pmos w=4u l=0.5u ng=1 ; cancels the NMOS charge
 
-* Reference divider for the common mode and the NMOS cascodes
-xrref_top vcc ref vss rppd w=0.5u l=346u b=0 ; 5 uA string, vint common mode at 0.64 vcc
-xrref_mid ref casn vss rppd w=0.5u l=115u b=0
-xrref_bottom casn vss vss rppd w=0.5u l=500u b=0
-xcref ref vss cap_cmim w=10u l=10u
-xccasn casn vss cap_cmim w=10u l=10u
+* Reference divider for the common mode
+xmref_switch ref_top enable_b vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 ; 0.3 kohm, below 1 % of the string
+xrref_top ref_top ref vss rppd w=1u l=122u b=0 ; 30 uA string, 20 kohm source for a 3 ns line
+xrref_mid ref ref_low vss rppd w=1u l=42u b=0 ; start boost threshold 0.3 V below ref
+xrref_bottom ref_low vss vss rppd w=1u l=176u b=0 ; vint common mode at 0.64 vcc
+
+* PMOS master line
+xmpmaster_feed pmaster ib_gm pmaster_feed_source vss sg13_hv_nmos w=4u l=1u ng=1 ; 20 uA
+xrpmaster_feed pmaster_feed_source vss vss rppd w=1u l=38.5u b=0
+xmpmaster pmaster pmaster pmaster_source vcc sg13_hv_pmos w=8u l=1u ng=1 ; 2.5 uA/um
+xrpmaster vcc pmaster_source vss rppd w=1u l=19.2u b=0 ; 0.1 V
+
+* NMOS cascode bias
+* Two diodes rather than a divider, so the line sees 1/gm and charges its 0.8 pF within a few ns.
+xmcasn_source casn pmaster casn_source_source vcc sg13_hv_pmos w=16u l=1u ng=2 ; 40 uA
+xrcasn_source vcc casn_source_source vss rppd w=2u l=19.2u b=0
+xmcasn_diode casn casn casn_low vss sg13_hv_nmos w=40u l=0.5u ng=4 ; 1 uA/um like the fast cascodes
+xmcasn_low casn_low casn_low vss vss sg13_hv_nmos w=40u l=1u ng=4 ; sink drains near 0.65 V
 
 * PMOS cascode bias
-xrcasp vcc casp_source vss rppd w=0.5u l=288u b=0 ; fold nodes 0.3 V below vcc
-xmcasp casp_source casp casp vcc sg13_hv_pmos w=2u l=0.5u ng=1 ; cascode density at 2 uA
-xmcasp_sink casp ib_gm casp_sink_source vss sg13_hv_nmos w=0.4u l=1u ng=1
-xrcasp_sink casp_sink_source vss vss rppd w=0.5u l=192u b=0
+xmcasp_top casp_source casp vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 ; triode, fold nodes 0.3 V below vcc with a low source impedance
+xmcasp casp_source casp casp vcc sg13_hv_pmos w=50u l=0.5u ng=4 ; 1 uA/um like the fast cascodes
+xmcasp_sink casp ib_gm casp_sink_source vss sg13_hv_nmos w=10u l=1u ng=2 ; 50 uA for a 1 kohm line
+xrcasp_sink casp_sink_source vss vss rppd w=2u l=30.8u b=0
 
 * PMOS bias of the slow folds
-xmpfeed_slow pbias_slow ib_gm pfeed_slow_source vss sg13_hv_nmos w=1u l=1u ng=1 ; 5 uA
-xrpfeed_slow pfeed_slow_source vss vss rppd w=0.5u l=76.9u b=0
-xmpbias_slow pbias_slow pbias_slow pbias_slow_source vcc sg13_hv_pmos w=40u l=8u ng=4
-xrpbias_slow vcc pbias_slow_source vss rppd w=0.5u l=38.5u b=0 ; 0.1 V
+xmpfeed_slow pbias_slow ib_gm pfeed_slow_source vss sg13_hv_nmos w=4u l=1u ng=1 ; 20 uA
+xrpfeed_slow pfeed_slow_source vss vss rppd w=1u l=32u b=0
+xmpbias_slow pbias_slow pbias_slow pbias_slow_source vcc sg13_hv_pmos w=40u l=2u ng=4 ; 0.5 uA/um like the folds
+xrpbias_slow vcc pbias_slow_source vss rppd w=1u l=19.2u b=0 ; 0.1 V
 
 * PMOS bias of the fast folds
-xmpfeed_fast pbias_fast ramp_gate pfeed_fast_source vss sg13_hv_nmos w=14.4u l=1u ng=2 ; 72 uA keeps the fold bias close behind the ramp
-xrpfeed_fast pfeed_fast_source vss vss rppd w=1u l=10.7u b=0
-xmpbias_fast pbias_fast pbias_fast pbias_fast_source vcc sg13_hv_pmos w=36u l=0.5u ng=2
-xrpbias_fast vcc pbias_fast_source vss rppd w=2u l=10.7u b=0
+xmpfeed_fast pbias_fast ramp_gate pfeed_fast_source vss sg13_hv_nmos w=28.8u l=1u ng=4 ; 144 uA keeps the fold bias close behind the ramp
+xrpfeed_fast pfeed_fast_source vss vss rppd w=2u l=10.7u b=0
+xmpbias_fast pbias_fast pbias_fast pbias_fast_source vcc sg13_hv_pmos w=72u l=0.5u ng=4
+xrpbias_fast vcc pbias_fast_source vss rppd w=4u l=10.7u b=0
 * Release the fast folds slowly, so they follow the tail down and then stay off in payload
 xmpbias_fast_release pbias_fast bw pbias_fast_pull vcc sg13_hv_pmos w=1u l=0.5u ng=1
 xrpbias_fast_release vcc pbias_fast_pull vss rppd w=0.5u l=154u b=0 ; 80k, a weak pull-up
@@ -58,10 +76,10 @@ xrfold_fast_delay pbias_fast pbias_fold_fast vss rppd w=1u l=19.2u b=0 ; 5k with
 * NMOS bias of the fast cell
 * The tail and the sinks follow the fold bias through this mirror, so the fold currents and
 * the currents that they feed stay in step while the fast cell ramps.
-xmnfeed_fast nbias_fast pbias_fast nfeed_fast_source vcc sg13_hv_pmos w=36u l=0.5u ng=2 ; 72 uA
-xrnfeed_fast vcc nfeed_fast_source vss rppd w=2u l=10.7u b=0
-xmnbias_fast nbias_fast nbias_fast nbias_fast_source vss sg13_hv_nmos w=14.4u l=1u ng=2 ; 5 uA/um like the reference
-xrnbias_fast nbias_fast_source vss vss rppd w=1u l=10.7u b=0
+xmnfeed_fast nbias_fast pbias_fast nfeed_fast_source vcc sg13_hv_pmos w=72u l=0.5u ng=4 ; 144 uA
+xrnfeed_fast vcc nfeed_fast_source vss rppd w=4u l=10.7u b=0
+xmnbias_fast nbias_fast nbias_fast nbias_fast_source vss sg13_hv_nmos w=28.8u l=1u ng=4 ; 5 uA/um like the reference
+xrnbias_fast nbias_fast_source vss vss rppd w=2u l=10.7u b=0
 xmnbias_fast_release nbias_fast bwb nbias_fast_pull vss sg13_hv_nmos w=1u l=0.5u ng=1
 xrnbias_fast_release nbias_fast_pull vss vss rppd w=0.5u l=154u b=0 ; 80k, a weak pull-down
 
@@ -73,6 +91,12 @@ xrslow_n slow_source_n tail_slow vss rppd w=1.5u l=291u b=0
 xmtail_slow tail_slow ib_gm tail_slow_source vss sg13_hv_nmos w=2u l=1u ng=1 ; 10 uA
 xrtail_slow tail_slow_source vss vss rppd w=0.5u l=38.5u b=0
 
+* Start-up helpers of the slow pair
+* The slow folds alone would take 150 ns to lift the pair sources after power-up. These small
+* followers charge them within a few ns and then carry under 1 % of the pair current.
+xmslow_start_p vcc sense_p slow_source_p vss sg13_hv_nmos w=1u l=1.41u ng=1
+xmslow_start_n vcc sense_n slow_source_n vss sg13_hv_nmos w=1u l=1.41u ng=1
+
 * Fast pair
 xmfast_p fold_fast_n sense_p fast_source_p vss sg13_hv_nmos w=226u l=1.41u ng=16 ; 320 um2 for 0.4 mV offset
 xmfast_n fold_fast_p sense_n fast_source_n vss sg13_hv_nmos w=226u l=1.41u ng=16
@@ -81,12 +105,18 @@ xrfast_n fast_source_n tail_fast vss rppd w=6u l=9u b=0
 xmtail_fast tail_fast nbias_fast tail_fast_source vss sg13_hv_nmos w=72u l=1u ng=6 ; 360 uA keeps the pair linear at 0.3 V
 xrtail_fast tail_fast_source vss vss rppd w=4u l=8.55u b=0
 
+* Start-up helpers of the fast pair
+* The same helpers hold the fast pair sources up in payload, so the pair cannot drain the fold
+* nodes and the fast cell restarts from its operating point.
+xmfast_start_p vcc sense_p fast_source_p vss sg13_hv_nmos w=1u l=1.41u ng=1
+xmfast_start_n vcc sense_n fast_source_n vss sg13_hv_nmos w=1u l=1.41u ng=1
+
 * Slow folds
-xmfold_slow_p fold_slow_p pbias_slow fold_slow_source_p vcc sg13_hv_pmos w=64u l=8u ng=4 ; 8 uA, large for the payload offset
-xmfold_slow_n fold_slow_n pbias_slow fold_slow_source_n vcc sg13_hv_pmos w=64u l=8u ng=4
+xmfold_slow_p fold_slow_p pbias_slow fold_slow_source_p vcc sg13_hv_pmos w=16u l=2u ng=2 ; 8 uA, L=2u keeps the bias line fast
+xmfold_slow_n fold_slow_n pbias_slow fold_slow_source_n vcc sg13_hv_pmos w=16u l=2u ng=2
 xrfold_slow_p vcc fold_slow_source_p vss rppd w=2u l=96u b=0
 xrfold_slow_n vcc fold_slow_source_n vss rppd w=2u l=96u b=0
-xmtrim_slow_p fold_slow_p cmfb_slow trim_slow_source_p vcc sg13_hv_pmos w=4u l=2u ng=1 ; 2 uA of common-mode range
+xmtrim_slow_p fold_slow_p cmfb_slow trim_slow_source_p vcc sg13_hv_pmos w=4u l=2u ng=1 ; up to 4 uA of common-mode range
 xrtrim_slow_p vcc trim_slow_source_p vss rppd w=0.5u l=144u b=0 ; 0.15 V cuts its offset share
 xmtrim_slow_n fold_slow_n cmfb_slow trim_slow_source_n vcc sg13_hv_pmos w=4u l=2u ng=1
 xrtrim_slow_n vcc trim_slow_source_n vss rppd w=0.5u l=144u b=0
@@ -94,30 +124,47 @@ xmcasc_slow_p vintp casp fold_slow_p vcc sg13_hv_pmos w=20u l=2u ng=2 ; long, it
 xmcasc_slow_n vintn casp fold_slow_n vcc sg13_hv_pmos w=20u l=2u ng=2
 
 * Fast folds
-xmfold_fast_p fold_fast_p pbias_fold_fast fold_fast_source_p vcc sg13_hv_pmos w=144u l=0.5u ng=8 ; 288 uA, short for a light bias line
-xmfold_fast_n fold_fast_n pbias_fold_fast fold_fast_source_n vcc sg13_hv_pmos w=144u l=0.5u ng=8
-xrfold_fast_p vcc fold_fast_source_p vss rppd w=8u l=10.6u b=0
-xrfold_fast_n vcc fold_fast_source_n vss rppd w=8u l=10.6u b=0
-xmtrim_fast_p fold_fast_p cmfb_fast trim_fast_source_p vcc sg13_hv_pmos w=36u l=0.5u ng=4 ; 72 uA of common-mode range
-xrtrim_fast_p vcc trim_fast_source_p vss rppd w=2u l=10.7u b=0
-xmtrim_fast_n fold_fast_n cmfb_fast trim_fast_source_n vcc sg13_hv_pmos w=36u l=0.5u ng=4
-xrtrim_fast_n vcc trim_fast_source_n vss rppd w=2u l=10.7u b=0
+xmfold_fast_p fold_fast_p pbias_fold_fast fold_fast_source_p vcc sg13_hv_pmos w=115.2u l=0.5u ng=8 ; 230 uA, short for a light bias line
+xmfold_fast_n fold_fast_n pbias_fold_fast fold_fast_source_n vcc sg13_hv_pmos w=115.2u l=0.5u ng=8
+xrfold_fast_p vcc fold_fast_source_p vss rppd w=8u l=13.25u b=0
+xrfold_fast_n vcc fold_fast_source_n vss rppd w=8u l=13.25u b=0
+xmtrim_fast_p fold_fast_p cmfb_fast trim_fast_source_p vcc sg13_hv_pmos w=72u l=0.5u ng=8 ; 150 uA, half of its range
+xrtrim_fast_p vcc trim_fast_source_p vss rppd w=4u l=10.7u b=0
+xmtrim_fast_n fold_fast_n cmfb_fast trim_fast_source_n vcc sg13_hv_pmos w=72u l=0.5u ng=8
+xrtrim_fast_n vcc trim_fast_source_n vss rppd w=4u l=10.7u b=0
 xmcasc_fast_p vintp casp fold_fast_p vcc sg13_hv_pmos w=180u l=0.5u ng=12 ; 1 uA/um like the casp diode
 xmcasc_fast_n vintn casp fold_fast_n vcc sg13_hv_pmos w=180u l=0.5u ng=12
 
 * Sinks
 xmcasn_slow_p vintp casn sink_slow_p vss sg13_hv_nmos w=20u l=2u ng=2 ; long for the payload offset
 xmcasn_slow_n vintn casn sink_slow_n vss sg13_hv_nmos w=20u l=2u ng=2
-xmsink_slow_p sink_slow_p ib_gm sink_slow_source_p vss sg13_hv_nmos w=16u l=16u ng=2 ; 5 uA, large for the payload offset
-xmsink_slow_n sink_slow_n ib_gm sink_slow_source_n vss sg13_hv_nmos w=16u l=16u ng=2
+xmsink_slow_p sink_slow_p ib_gm sink_slow_source_p vss sg13_hv_nmos w=5u l=5u ng=1 ; 5 uA, small gate load on ib_gm
+xmsink_slow_n sink_slow_n ib_gm sink_slow_source_n vss sg13_hv_nmos w=5u l=5u ng=1
 xrsink_slow_p sink_slow_source_p vss vss rppd w=1.5u l=231u b=0
 xrsink_slow_n sink_slow_source_n vss vss rppd w=1.5u l=231u b=0
 xmcasn_fast_p vintp casn sink_fast_p vss sg13_hv_nmos w=180u l=0.5u ng=12 ; 1 uA/um at 180 uA
 xmcasn_fast_n vintn casn sink_fast_n vss sg13_hv_nmos w=180u l=0.5u ng=12
 xmsink_fast_p sink_fast_p nbias_fast sink_fast_source_p vss sg13_hv_nmos w=36u l=1u ng=4 ; 180 uA
 xmsink_fast_n sink_fast_n nbias_fast sink_fast_source_n vss sg13_hv_nmos w=36u l=1u ng=4
-xrsink_fast_p sink_fast_source_p vss vss rppd w=4u l=17u b=0
-xrsink_fast_n sink_fast_source_n vss vss rppd w=4u l=17u b=0
+xrsink_fast_p sink_fast_source_p vss vss rppd w=4u l=18u b=0
+xrsink_fast_n sink_fast_source_n vss vss rppd w=4u l=18u b=0
+
+* Common-mode start boost
+* While bw is high and vint sits more than 0.3 V below ref, this comparator lifts both sides with
+* up to 0.8 mA, so the common mode reaches its loop within a few ns of power-up. Near the
+* operating point the sense side holds the boost gate at vcc, and in payload the tail is off.
+xmboost_sense_p boost_off cm_sense_p boost_tail vss sg13_hv_nmos w=4u l=1u ng=1
+xmboost_sense_n boost_off cm_sense_n boost_tail vss sg13_hv_nmos w=4u l=1u ng=1
+xmboost_ref boost_gate ref_low boost_tail vss sg13_hv_nmos w=8u l=1u ng=1
+xmboost_tail boost_tail ib_gm boost_tail_switch vss sg13_hv_nmos w=4u l=1u ng=1 ; 20 uA
+xmboost_tail_switch boost_tail_switch bw boost_tail_source vss sg13_hv_nmos w=4u l=0.5u ng=1
+xrboost_tail boost_tail_source vss vss rppd w=1u l=32u b=0
+xmboost_off_diode boost_off boost_off vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1
+xmboost_off boost_gate boost_off vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 ; switches the boost off once vint is near ref
+xmboost_diode boost_gate boost_gate vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1
+xmboost_bleed boost_gate vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 ; holds the boost off at rest
+xmboost_p vintp boost_gate vcc vcc sg13_hv_pmos w=80u l=0.5u ng=4 ; 0.8 mA, 40 times the diode
+xmboost_n vintn boost_gate vcc vcc sg13_hv_pmos w=80u l=0.5u ng=4
 
 * Common-mode compensation
 * These add 0.5 pF to the differential hold capacitance, which la_int_hold allows for.
@@ -133,20 +180,20 @@ xrtap_n vintn cm_sense_n vss rppd w=1u l=10u b=0
 xmcm_slow_p vcc cm_sense_p cm_slow_tail vss sg13_hv_nmos w=2u l=1u ng=1
 xmcm_slow_n vcc cm_sense_n cm_slow_tail vss sg13_hv_nmos w=2u l=1u ng=1
 xmcm_slow_ref cmfb_slow ref cm_slow_tail vss sg13_hv_nmos w=4u l=1u ng=1
-xmcm_slow_tail cm_slow_tail ib_gm cm_slow_tail_source vss sg13_hv_nmos w=0.4u l=1u ng=1 ; 2 uA, half of it sets the slow trims
-xrcm_slow_tail cm_slow_tail_source vss vss rppd w=0.5u l=192u b=0
-xmcmfb_slow cmfb_slow cmfb_slow cmfb_slow_source vcc sg13_hv_pmos w=2u l=2u ng=1 ; small for a mirror pole well above the loop
-xrcmfb_slow vcc cmfb_slow_source vss rppd w=0.5u l=288u b=0
+xmcm_slow_tail cm_slow_tail ib_gm cm_slow_tail_source vss sg13_hv_nmos w=0.8u l=1u ng=1 ; 4 uA, half of it sets the slow trims
+xrcm_slow_tail cm_slow_tail_source vss vss rppd w=0.5u l=96u b=0
+xmcmfb_slow cmfb_slow cmfb_slow cmfb_slow_source vcc sg13_hv_pmos w=4u l=2u ng=1 ; small for a mirror pole well above the loop
+xrcmfb_slow vcc cmfb_slow_source vss rppd w=0.5u l=144u b=0
 
 * Fast common-mode feedback
-xmcm_fast_p vcc cm_sense_p cm_fast_tail vss sg13_hv_nmos w=8u l=1u ng=1 ; narrow for a lower loop gain
-xmcm_fast_n vcc cm_sense_n cm_fast_tail vss sg13_hv_nmos w=8u l=1u ng=1
-xmcm_fast_ref cmfb_fast ref cm_fast_tail vss sg13_hv_nmos w=16u l=1u ng=2
-xmcm_fast_tail cm_fast_tail nbias_fast cm_fast_tail_source vss sg13_hv_nmos w=14.4u l=1u ng=2 ; 72 uA
-xrcm_fast_tail cm_fast_tail_source vss vss rppd w=1u l=10.7u b=0
-xmcmfb_fast cmfb_fast cmfb_fast cmfb_fast_source vcc sg13_hv_pmos w=18u l=0.5u ng=2 ; short for a fast mirror pole
+xmcm_fast_p vcc cm_sense_p cm_fast_tail vss sg13_hv_nmos w=4u l=1u ng=1 ; narrow for a lower loop gain
+xmcm_fast_n vcc cm_sense_n cm_fast_tail vss sg13_hv_nmos w=4u l=1u ng=1
+xmcm_fast_ref cmfb_fast ref cm_fast_tail vss sg13_hv_nmos w=8u l=1u ng=1
+xmcm_fast_tail cm_fast_tail nbias_fast cm_fast_tail_source vss sg13_hv_nmos w=28.8u l=1u ng=4 ; 144 uA, trims reach 288 uA for a fast start
+xrcm_fast_tail cm_fast_tail_source vss vss rppd w=2u l=10.7u b=0
+xmcmfb_fast cmfb_fast cmfb_fast cmfb_fast_source vcc sg13_hv_pmos w=36u l=0.5u ng=4 ; short for a fast mirror pole
 xmcmfb_fast_release cmfb_fast bw cmfb_fast_pull vcc sg13_hv_pmos w=1u l=0.5u ng=1
 xrcmfb_fast_release vcc cmfb_fast_pull vss rppd w=0.5u l=385u b=0
-xrcmfb_fast vcc cmfb_fast_source vss rppd w=1u l=10.7u b=0
+xrcmfb_fast vcc cmfb_fast_source vss rppd w=2u l=10.7u b=0
 
 .ends la_int_gm

@@ -71,3 +71,74 @@ Slow wake tail at ss_cold
 Level shifter keepers drew static current
   Always-on keepers drew static current in one state. The keeper is now switched by a detector
   that sees vddl absent.
+
+Offset integrator
+-----------------
+
+Gm pair driving vint directly
+  At ff_hot the sense common mode of 2.3 V put the NMOS pair's sources above vint's 1.6 V, so
+  the pair could not stay saturated with its drains on vint (int_gm, ff_hot). Both cells are
+  folded cascodes now, which costs the fold currents.
+
+Fast common-mode loop rang
+  The fast CMFB loop had a unity-gain frequency of 70 MHz, above the pole of its trim mirror, and
+  a 2 uA common-mode step overshot by 115 % (int_cmfb, tt). A 1 pF cmim on each vint side, a
+  shorter trim mirror and narrow sense devices bring the margin to 68 degrees or more. C_I was
+  cut to 9.5 pF to keep 10 pF in all.
+
+vint common mode jumped when bw_switch fell
+  vint common mode moved from 1.57 V to 1.96 V when the fast cell ramped off, and stayed above
+  1.7 V for more than 300 ns, because the fold bias lagged the directly ramped tail (int_gm, tt).
+  The tail, sinks and fast CMFB tail now follow the fold bias through an NMOS mirror, and weak
+  switched pull-ups finish turning the fast bias lines off.
+
+Ramp drew its charge from ib_gm
+  Ramping the fast cell on pulled ib_gm down by 0.13 V and the slow tail by 29 %. The ramp now
+  charges from its own line.
+
+Degeneration larger than drawn
+  Body effect in the hv NMOS pairs made the degeneration act about 1.35 times larger than drawn,
+  and Gm came out 25 % low. The degeneration resistors were resized.
+
+Payload offset of the slow cell
+  The slow cell's offset sigma was 3.0 mV at the sense point, 2 mV of it from 5u/0.5u cascodes,
+  against 0.3 mV predicted from a threshold shift. The cascodes are 20u/2u now. The cause of the
+  difference between the estimate and the Monte Carlo run was not found.
+
+Integrator started in hundreds of nanoseconds
+  The first whole-macro transient from power-up (burst, tt) showed vint common mode near 0.2 V for
+  over 300 ns, so the injection pair was off and the offset loop did nothing. Microamp divider
+  strings and diodes drove about 1 pF of cascode gates and 3 pF of long fold gates. The bias lines
+  are now low-impedance mirror stacks of ib_gm, the slow devices are shorter, and a common-mode
+  boost acts while bw_switch is high and vint is far below its reference. The lines settle in
+  45 to 60 ns (int_start, every corner).
+
+Integrator strings drew current in power-down
+  The divider strings stayed on in power-down, and the macro drew 7.2 uA at ff_hot (power). The
+  reference string is now switched from ib_gm, and every other string is a mirror of ib_gm.
+
+Slow pair sources after power-up
+  The slow pair's sources charged only from the 8 uA slow folds, which took about 150 ns, and
+  vint common mode jumped 20 mV when they arrived. Small followers now hold both pairs' sources.
+
+Fast cell restart
+  In payload mode the off fast pair pulled its fold nodes to 0.2 V, and on a restart vint fell by
+  0.9 V at ss_cold. The source followers hold the pair sources up.
+
+Whole channel and benches
+-------------------------
+
+Sequencer counted two edges per clock
+  In the first burst run (burst, tt) bw_switch stayed high for 4 cycles with fast_count at 9. The
+  analog-to-digital bridge into Icarus had separate low and high thresholds, so every clock edge
+  went 0 to X to 1, and Verilog takes both steps as posedges. The bridge now has one threshold.
+
+No operating point for the whole macro
+  ngspice found the macro's operating point only by its transient method, and failed on 2 of 30
+  mismatch samples (offset_dc, tt) and in every transient deck. The transient benches now start
+  from zero state with the supplies ramped, which also shows start-up, and the DC and AC decks
+  run the transient method with 10 ns steps over 5 us.
+
+TIA source at half scale
+  The first channel decks put the specified offset and swing on the open-circuit TIA source, so
+  the input pins saw half of each. The bench source now swings twice the pin figure.

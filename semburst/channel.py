@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 from .measure import MeasurementError
 
 BIT = 100e-12
@@ -337,3 +337,11 @@ def combine(results):
             "swing": min(r["swing"] for r in results),
             "cid": max(r["cid"] for r in results),
             "at_bw": measure.worst([r["at_bw"] for r in results])}
+
+
+def run_dc_map(header, netlist, folder, span=0.06, points=49):
+    """Run the closed-loop DC map and return it."""
+    offsets = np.linspace(-span, span, points)
+    log = spice.run(dc_map_deck(header, netlist, offsets), folder, "dcmap")
+    table = spice.read_table(Path(folder) / "dcmap.txt", ["vint", "vout"])
+    return DcMap(table["x"], table["vint"], table["vout"], parse_value(log, "chain_gain"))

@@ -34,7 +34,7 @@ resets = channel.pulse_events(reset_at, 1)
 pd_events = [(30e-9, 0)]
 
 print("burst bench: transient with the sequencer", flush=True)
-text = channel.deck(header, netlist, vcm_in, [first, second], t_end, pd_events, starts, resets, tstep=40e-12)
+text = channel.deck(header, netlist, vcm_in, [first, second], t_end, pd_events, starts, resets)
 spice.run(text, folder, "channel")
 wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
 

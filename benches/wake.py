@@ -26,7 +26,7 @@ burst = channel.Burst(start=t_pd, offset=+channel.OFFSET, lead=0.0, window=240e-
 t_end = t_pd + 200e-9
 print("wake bench: transient from power-down", flush=True)
 text = channel.deck(header, netlist, vcm_in, [burst], t_end, [(t_pd, 0)],
-                    channel.pulse_events(t_pd, 1), [], tstep=10e-12)
+                    channel.pulse_events(t_pd, 1), [])
 spice.run(text, folder, "channel")
 wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
 

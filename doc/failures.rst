@@ -142,3 +142,14 @@ No operating point for the whole macro
 TIA source at half scale
   The first channel decks put the specified offset and swing on the open-circuit TIA source, so
   the input pins saw half of each. The bench source now swings twice the pin figure.
+
+Input pair at power-up
+  The wake bench stopped at 1 ns with 'timestep too small' in the input pair (wake, tt). The TIA
+  source held its 1.7 V common mode while vcc was still near zero, so the pair's base-collector
+  junctions were forward biased with self-heating on. The bench TIA now ramps its common mode
+  with the supplies, as a TIA on the same supply would.
+
+Small time steps at PWL corners
+  With a print step of 20 ps and below, the jitter run stopped with 'timestep too small' at the
+  first data corner (jitter, tt), while 40 ps ran. Every channel deck now uses 40 ps. The PWL
+  corners still force time points at every data edge.

@@ -16,6 +16,10 @@ OFFSET = 20e-3
 WINDOW = 120e-9
 RUN_BITS = 128
 RAMP = 20e-9
+
+# Print step, and so the largest time step. Runs with 20 ps and below stopped with 'timestep
+# too small' at PWL corners, while 40 ps ran; the PWL corners still force points at every edge.
+TSTEP = 40e-12
 ROOT = Path(__file__).resolve().parent.parent
 
 PINS_OUT = ["clear_pin", "bw_pin"]
@@ -86,8 +90,11 @@ def pwl(name, node, points, sign, common):
     The wave is the differential voltage wanted at the input pins. The 50 ohm source and the
     50 ohm termination halve it, so each side swings by the full wave in open circuit.
     """
-    lines = [f"{name} {node} 0 PWL("]
-    lines += [f"+ {t:.6e} {common + sign * v:.7f}" for t, v in points]
+    # Ramp the common mode with the supplies, as the TIA's own output would come up
+    if points[0] != (0.0, 0.0) or any(t <= RAMP for t, _ in points[1:]):
+        raise MeasurementError("the TIA wave must start at zero and stay idle through the supply ramp")
+    lines = [f"{name} {node} 0 PWL(", "+ 0 0"]
+    lines += [f"+ {t:.6e} {common + sign * v:.7f}" for t, v in [(RAMP, 0.0)] + points[1:]]
     lines.append("+ )")
     return "\n".join(lines)
 
@@ -115,8 +122,9 @@ def pulse_events(t_rise, cycles):
 
 
 def deck(header, netlist, vcm_in, bursts, t_end, pd_events, start_events, reset_events,
-         fast_count=9, wake_count=20, tstep=2e-12):
+         fast_count=9, wake_count=20, tstep=None):
     """The transient deck: TIA source, macro, load, and the sequencer through kit buffers."""
+    tstep = tstep or TSTEP
     wave = differential_wave(bursts, t_end)
     bits = [(wake_count >> b) & 1 for b in range(4, -1, -1)] + [(fast_count >> b) & 1 for b in range(4, -1, -1)]
     level_nodes = " ".join("seq_hi" if bit else "seq_lo" for bit in bits)
@@ -284,8 +292,9 @@ def burst_figures(table, dcmap, burst, t_ref, settle_window, limit=1e-3):
             "final": float(residual[-1])}
 
 
-def open_deck(header, netlist, vcm_in, burst, t_end, tstep=20e-12):
+def open_deck(header, netlist, vcm_in, burst, t_end, tstep=None):
     """Payload mode with bench control pins and no offset: the data path alone."""
+    tstep = tstep or TSTEP
     wave = differential_wave([burst], t_end)
     return f"""* data path transient
 .include {header}

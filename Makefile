@@ -7,7 +7,7 @@ PYTHON ?= python3
 IVERILOG := iverilog -g2012
 COSIM := build/rtl/burst_seq_cosim.vvp
 
-.PHONY: all rtl sim corners mc logic flow seq-bench seq-reset test unit signoff model layout drc lvs pex datasheet clean
+.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout drc lvs pex datasheet clean
 
 all: rtl
 
@@ -52,6 +52,10 @@ signoff: rtl
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 test: rtl unit signoff
+
+# Settling plot of the datasheet, from the last burst run at CORNER
+plots:
+	$(PYTHON) -m semburst.plots build/signoff/semburst.sim.burst/spec/burst/$(CORNER) doc/burst_settling_$(CORNER).png --corner $(CORNER)
 
 # Parts not built yet
 model layout drc lvs pex datasheet:

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # Burst bench
 import argparse
-import os
 import sys
 from pathlib import Path
-
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semburst import channel, measure, spice  # noqa: E402
@@ -14,10 +12,7 @@ parser.add_argument("--offset-mv", type=float, default=channel.OFFSET * 1e3,
                     help="magnitude of each burst's offset at the input pins")
 offset = parser.parse_args().offset_mv * 1e-3
 
-environment = spice.corner_environment()
-folder = Path(environment["SIGNOFF_DIR"])
-header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
+folder, header, netlist, vcm_in = spice.corner_environment()
 
 # Map vint against TIA offset
 print("burst bench: closed-loop DC map", flush=True)

@@ -1,17 +1,12 @@
 #!/usr/bin/env python3
 # Wake-up bench
-import os
 import sys
 from pathlib import Path
-
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semburst import channel, spice  # noqa: E402
 
-environment = spice.corner_environment()
-folder = Path(environment["SIGNOFF_DIR"])
-header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
+folder, header, netlist, vcm_in = spice.corner_environment()
 
 # Map vint against TIA offset
 print("wake bench: closed-loop DC map", flush=True)

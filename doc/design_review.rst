@@ -57,13 +57,14 @@ First review
    * - DR-7
      - The fast Gm cell slewed over the sense swing.
      - medium
-     - Each cell's tail is at least 2 Gm times 0.3 V (the fast tail is 360 uA for 480 uS).
+     - Each cell's tail is at least 2 Gm times 0.3 V.
      - int_gm bench, row gm_linearity
    * - DR-8
      - The null moves when the fast cell turns off.
      - medium
-     - The two cells use the same pair geometry as separate instances.
-     - offset_dc bench, row mode_shift (30 seeds)
+     - The two cells use the same pair geometry as separate instances. The shift is 0.137 mV at
+       3 sigma (offset_dc, tt, 30 seeds, schematic) against 0.1 mV, so the row is still open.
+     - offset_dc bench, row mode_shift (30 seeds), listed in signoff/pending
    * - DR-9
      - A start during the wake count survived a pd cycle, and a start with burst_reset was
        dropped.

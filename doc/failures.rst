@@ -153,3 +153,10 @@ Small time steps at PWL corners
   With a print step of 20 ps and below, the jitter run stopped with 'timestep too small' at the
   first data corner (jitter, tt), while 40 ps ran. Every channel deck now uses 40 ps. The PWL
   corners still force time points at every data edge.
+
+Offset loop margin at ff_hot
+  The first whole sign-off run gave a preamble loop margin of 59.5 degrees at ff_hot (loop) and a
+  preamble time constant of 4.53 ns at ss_hot (int_tau), both just outside their rows. The sense
+  low-pass sat at 150 MHz, only two to three times above the loop's unity-gain frequency. The
+  series sense resistors went from 0.95 kohm to 0.7 kohm, which moves the pole to about 200 MHz.
+  The margin is now 63 degrees at ff_hot and the time constant 4.33 ns at ss_hot.

@@ -99,6 +99,25 @@ def pwl(name, node, points, sign, common):
     return "\n".join(lines)
 
 
+def front_end(wave, vcm_in):
+    """Supplies ramped from zero state, the TIA model with 50 ohm per side, and the load."""
+    return f"""* supplies, ramped because the run starts from zero state
+Vvcc vcc 0 PWL(0 0 {RAMP:.3e} {{vdd}})
+Vvddl vddl 0 PWL(0 0 {RAMP:.3e} {{vddl}})
+
+* TIA model, 50 ohm per side
+{pwl('Vtia_p', 'tia_p', wave, 1, vcm_in)}
+{pwl('Vtia_n', 'tia_n', wave, -1, vcm_in)}
+Rtia_p tia_p inp 50
+Rtia_n tia_n inn 50
+
+* load
+Rload outp outn 100
+Cload_p outp 0 20f
+Cload_n outn 0 20f
+"""
+
+
 def logic_pwl(name, node, events, high="{vddl}", edge=50e-12, initial=0):
     """A logic pin from (time, level) events, with real edges."""
     points = [f"0 {high if initial else 0}"]
@@ -133,21 +152,7 @@ def deck(header, netlist, vcm_in, bursts, t_end, pd_events, start_events, reset_
 .include {netlist}
 .include {ROOT}/circuits/semburst.spice
 
-* supplies, ramped because the run starts from zero state
-Vvcc vcc 0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Vvddl vddl 0 PWL(0 0 {RAMP:.3e} {{vddl}})
-
-* TIA model, 50 ohm per side
-{pwl('Vtia_p', 'tia_p', wave, 1, vcm_in)}
-{pwl('Vtia_n', 'tia_n', wave, -1, vcm_in)}
-Rtia_p tia_p inp 50
-Rtia_n tia_n inn 50
-
-* load
-Rload outp outn 100
-Cload_p outp 0 20f
-Cload_n outn 0 20f
-
+{front_end(wave, vcm_in)}
 * MAC pins and bench clock
 Vclk clk 0 PULSE(0 {{vddl}} 1n 50p 50p 1.55n {CLOCK:.4e})
 Vrst rst_n 0 PWL(0 0 4.9n 0 4.95n {{vddl}})
@@ -300,18 +305,11 @@ def open_deck(header, netlist, vcm_in, burst, t_end, tstep=None):
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/semburst.spice
-Vvcc vcc 0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Vvddl vddl 0 PWL(0 0 {RAMP:.3e} {{vddl}})
+{front_end(wave, vcm_in)}
+* control pins, payload mode
 Vclear clear 0 0
 Vbw bw_switch 0 0
 Vpd pd 0 0
-{pwl('Vtia_p', 'tia_p', wave, 1, vcm_in)}
-{pwl('Vtia_n', 'tia_n', wave, -1, vcm_in)}
-Rtia_p tia_p inp 50
-Rtia_n tia_n inn 50
-Rload outp outn 100
-Cload_p outp 0 20f
-Cload_n outn 0 20f
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 .option method=gear reltol=1e-4
 .save v(outp) v(outn)

@@ -12,12 +12,13 @@ ERROR_WORDS = ("error", "timestep too small", "singular matrix", "simulation int
 
 
 def corner_environment():
-    """The corner and run folder that signoff hands a command bench."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    """The run folder, model header, cell netlist and TIA common mode that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VCM_IN")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VCM_IN"]))
 
 
 def run(deck_text, folder, name, timeout_minutes=25):

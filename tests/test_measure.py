@@ -136,3 +136,11 @@ def test_zero_crossing_spread_of_shifted_edges():
     assert zero_crossing_spread(t, vout, 0) == pytest.approx(4e-12, abs=1e-12)
     with pytest.raises(MeasurementError):
         zero_crossing_spread(t, np.full_like(t, 0.3), 0)
+
+
+def test_corner_environment_fails_outside_signoff(monkeypatch):
+    from semburst.spice import corner_environment
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VCM_IN"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasurementError):
+        corner_environment()

@@ -4,7 +4,7 @@ SemBurstLimiter is a DC-coupled 10 Gb/s burst-mode limiting amplifier macro for 
 receiver of a PON optical line terminal, on IHP SG13G2. A feedback offset integrator senses the
 output of the whole chain and injects a cancelling current at the input stage, so a new burst's
 offset of up to 20 mV is removed within 40 ns. Its loop bandwidth is high during the preamble
-(bw_switch high) and about thirty times lower during the payload, so that identical digits barely
+(bw_switch high) and about sixty times lower during the payload, so that identical digits barely
 move the decision threshold. The macro powers down between bursts and wakes on its pd pin. A small
 synthesisable sequencer on the 1.2 V supply releases the integrator at BURST_START and times the
 fast window.
@@ -97,7 +97,8 @@ falls, and a start that arrives in the last three cycles before pd is seen low i
 | semburst/ | measurement code used by the command benches |
 | tests/ | pytest tests of the measurements, the sequencer bench and reset test |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures met |
+| doc/ | the design review table, the design failures met, and the settling plot |
+| flow/ | the sequencer's OpenROAD flow script, constraints and slack report |
 
 What is not built yet (layout, model, the sequencer's flow, planted faults, datasheet) is listed
 in `signoff/pending`, and the make targets for it stop with an error.

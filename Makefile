@@ -53,9 +53,9 @@ signoff: rtl
 
 test: rtl unit signoff
 
-# Settling plot of the datasheet, from the last burst run at CORNER
+# Settling plot, from the burst run of the last make test at CORNER
 plots:
-	$(PYTHON) -m semburst.plots build/signoff/semburst.sim.burst/spec/burst/$(CORNER) doc/burst_settling_$(CORNER).png --corner $(CORNER)
+	$(PYTHON) -m semburst.plots build/signoff/semburst/spec/burst/$(CORNER) doc/burst_settling_$(CORNER).png --corner $(CORNER)
 
 # Parts not built yet
 model layout drc lvs pex datasheet:

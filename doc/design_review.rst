@@ -115,8 +115,8 @@ Second review
    * - 3
      - Data of 10 mVpp compresses the chain, so the loop gain near zero offset drops.
      - medium
-     - The burst bench runs the real chain with PRBS7 data, so the settling figure contains the
-       compression.
+     - The burst bench runs the transistor chain with PRBS7 data, so the settling figure contains
+       the compression. The worst corner settles in 37.5 ns (burst, ff_hot, schematic).
      - burst_settling at every corner
    * - 4
      - A start given together with a late pd release was lost.

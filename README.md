@@ -27,7 +27,36 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 
 ## Results
 
-RESULTS_TABLE
+Each figure is the worst over the corners that its row covers, from the whole sign-off run on the
+schematic (no layout is drawn yet). The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C),
+ss_hot (2.375 V, 85 C) and ff_hot (2.625 V, 85 C).
+
+| Figure | Limit | Result | Worst corner | Bench |
+|---|---|---|---|---|
+| Burst settling, worse of +20 mV and -20 mV | 40 ns max | 37.5 ns | ff_hot | burst |
+| Payload bit errors, sequencer in the transient | 0 | 0 | every corner | burst |
+| Wake-up from pd falling | 150 ns max | 106.9 ns | ss_cold | wake |
+| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.125 mV | tt | offset_dc |
+| Bandwidth, -3 dB | 6 GHz min | 7.16 GHz | ss_hot | ac |
+| Midband gain | 32 dB min | 36.0 dB | ss_hot | ac |
+| Output swing at bit centres | 400 mVpp min | 490 mVpp | ss_hot | burst |
+| Threshold shift over 128 identical digits | 1 mV max | 0.145 mV | ff_hot | burst |
+| Active power, macro vcc and vddl | 130 mW max | 69.4 mW | tt | power |
+| Power-down current | 10 uA max | 0.92 uA | ff_hot | power |
+| Offset loop margin, preamble / payload | 60 deg min | 63.2 / 88.4 deg | ff_hot | loop |
+| Bias start-up from a supply ramp | 1000 ns max | 83 ns | ss_cold | startup |
+| Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 218 uVrms | ss_hot | noise |
+| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 3.2 ps | ss_cold | jitter |
+| Sequencer setup / hold slack, 5 % derate | 0 ns min | 0.22 / 0.14 ns | slow / fast library | seq_flow |
+
+The figure below is the residual input-referred offset of both bursts at tt (burst bench,
+schematic), made by `make plots` from the burst run of the last `make test`.
+
+![Burst settling at tt](doc/burst_settling_tt.png)
+
+Open items are listed in `signoff/pending`. The model is not built yet, the null shift between the
+two Gm cells is 0.137 mV at 3 sigma against the plan's 0.1 mV (offset_dc, tt, 30 seeds), and the
+fast Gm cell turns on 12 to 14.5 ns after a restart against the plan's 10 ns (int_start).
 
 ## Set-up
 

@@ -150,8 +150,8 @@ Input pair at power-up
   with the supplies, as a TIA on the same supply would.
 
 Small time steps at PWL corners
-  With a print step of 20 ps and below, the jitter run stopped with 'timestep too small' at the
-  first data corner (jitter, tt), while 40 ps ran. Every channel deck now uses 40 ps. The PWL
+  With a print step of 20 ps, the jitter run stopped with 'timestep too small' at the first data
+  corner (jitter, tt), while 40 ps ran. Only these two steps were tried. Every channel deck now uses 40 ps. The PWL
   corners still force time points at every data edge.
 
 Offset loop margin at ff_hot

@@ -17,12 +17,10 @@ WINDOW = 120e-9
 RUN_BITS = 128
 RAMP = 20e-9
 
-# Print step, and so the largest time step. Runs with 20 ps and below stopped with 'timestep
-# too small' at PWL corners, while 40 ps ran; the PWL corners still force points at every edge.
+# Print step, and so the largest time step. A 20 ps run stopped with 'timestep too small' at a
+# PWL corner, while 40 ps ran; the PWL corners still force points at every edge.
 TSTEP = 40e-12
 ROOT = Path(__file__).resolve().parent.parent
-
-PINS_OUT = ["clear_pin", "bw_pin"]
 
 
 @dataclass

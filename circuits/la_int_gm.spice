@@ -17,7 +17,7 @@ xmenable_load enable_b vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 ; about 2 uA w
 
 * Ramp of the fast bias line
 * The fast line charges from its own replica diode and discharges to vss through the same
-* resistor, so the fast tail falls on an RC edge of 6 to 7 ns (10 to 90 %) and ib_gm does not sag. The
+* resistor, so the fast tail falls on an RC edge of 5.5 to 7 ns (10 to 90 %) and ib_gm does not sag. The
 * transmission gate shorts the resistor while bw is high, so only the turn-off is ramped.
 xmramp_source ramp_switch pmaster ramp_source_source vcc sg13_hv_pmos w=20u l=1u ng=2 ; 50 uA into the replica
 xrramp_source vcc ramp_source_source vss rppd w=1u l=7.7u b=0 ; 0.1 V like the master diode

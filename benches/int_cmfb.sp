@@ -23,26 +23,24 @@ rsensep sense_drive_p senp 50
 rsensen sense_drive_n senn 50
 
 * Integrator and its loads
-xgm senp senn vintp vintn bw bwb ib_gm vcc 0 la_int_gm
+xgm senp senn vintp vintn cmp cmn bw bwb ib_gm vcc 0 la_int_gm
 xhold vintp vintn clr clrb vcc 0 la_int_hold
 cinj_p vintp 0 0.2p
 cinj_n vintn 0 0.2p
 
-* Loop break at the common-mode sense taps
-* The taps are opened in the control block. The inductors keep the DC loop closed, the large
-* capacitors drive the sense side, and ctap_* put the sense input load back on vint.
+* Loop break at the common-mode sense ports
+* The inductors keep the DC loop closed, the large capacitors drive the sense side, and
+* ctap_* put the sense input load back on vint.
 vinject inject 0 dc 0 ac 1
-lbreak_p vintp xgm.cm_sense_p 1e9
-lbreak_n vintn xgm.cm_sense_n 1e9
-cinject_p inject xgm.cm_sense_p 1
-cinject_n inject xgm.cm_sense_n 1
+lbreak_p vintp cmp 1e9
+lbreak_n vintn cmn 1e9
+cinject_p inject cmp 1
+cinject_n inject cmn 1
 ctap_p vintp 0 1f
 ctap_n vintn 0 1f
 
 .option method=gear reltol=1e-4
 .control
-alter @n.xgm.xrtap_p.nr1[m] = 1e-9
-alter @n.xgm.xrtap_n.nr1[m] = 1e-9
 let failures = 0
 let case = 0
 while case < 3
@@ -59,8 +57,6 @@ while case < 3
     alterparam clear_on = 1
   end
   reset
-  alter @n.xgm.xrtap_p.nr1[m] = 1e-9
-  alter @n.xgm.xrtap_n.nr1[m] = 1e-9
 
   * Sense input load, then the loop gain
   alter ctap_p = 1f

@@ -25,7 +25,7 @@ rsensep sense_drive_p senp 25
 rsensen sense_drive_n senn 25
 
 * Integrator and its loads
-xgm senp senn vintp vintn bw bwb ib_gm vcc 0 la_int_gm
+xgm senp senn vintp vintn vintp vintn bw bwb ib_gm vcc 0 la_int_gm
 xhold vintp vintn clr clrb vcc 0 la_int_hold
 cinj_p vintp 0 0.2p
 cinj_n vintn 0 0.2p

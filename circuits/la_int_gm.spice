@@ -1,5 +1,5 @@
 * Offset integrator transconductor
-.subckt la_int_gm senp senn vintp vintn bw bwb ib_gm vcc vss
+.subckt la_int_gm senp senn vintp vintn cmp cmn bw bwb ib_gm vcc vss
 
 * Sense low-pass
 xrsense_p senp sense_p vss rppd w=2u l=5.4u b=0 ; 0.7k with the pair gates, pole near 200 MHz
@@ -172,9 +172,9 @@ xccm_p vintp vss cap_cmim w=25.8u l=25.8u ; 1 pF sets the dominant common-mode p
 xccm_n vintn vss cap_cmim w=25.8u l=25.8u
 
 * Common-mode sense taps
-* The common-mode testbench opens these two resistors to break the loop, so keep their names.
-xrtap_p vintp cm_sense_p vss rppd w=1u l=10u b=0
-xrtap_n vintn cm_sense_n vss rppd w=1u l=10u b=0
+* cmp and cmn are joined to vint outside the cell, so the common-mode loop can be broken there.
+xrtap_p cmp cm_sense_p vss rppd w=1u l=10u b=0
+xrtap_n cmn cm_sense_n vss rppd w=1u l=10u b=0
 
 * Slow common-mode feedback
 xmcm_slow_p vcc cm_sense_p cm_slow_tail vss sg13_hv_nmos w=2u l=1u ng=1

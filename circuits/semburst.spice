@@ -19,7 +19,7 @@ Xgain2 s2p s2n s3p s3n ib_ef2 ib_cml2 vcc vss la_gain
 Xdriver s3p s3n outp outn ib_drv vcc vss la_driver
 
 * offset integrator
-Xgm outp outn vgmp vgmn bw bwb ib_gm vcc vss la_int_gm
+Xgm outp outn vgmp vgmn vgmp vgmn bw bwb ib_gm vcc vss la_int_gm
 Xhold vgmp vgmn clr clrb vcc vss la_int_hold
 
 * wire load estimates

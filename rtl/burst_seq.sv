@@ -22,7 +22,6 @@ module burst_seq (
 
     state_t     state, state_next;
     logic [4:0] fast_left, fast_left_next;
-    logic       restart_left, restart_left_next;
     logic       pending, pending_next;
 
     // Synchronise pd
@@ -75,7 +74,6 @@ module burst_seq (
     always_comb begin
         state_next        = state;
         fast_left_next    = fast_left;
-        restart_left_next = restart_left;
         pending_next      = pending;
 
         if (pd_sync) begin
@@ -98,8 +96,7 @@ module burst_seq (
 
                 FAST, PAYLOAD: begin
                     if (start_edge) begin
-                        restart_left_next = 1'b1;
-                        state_next        = RESTART;
+                        state_next = RESTART;
                     end else if (burst_reset) begin
                         state_next = IDLE;
                     end else if (state == FAST) begin
@@ -108,13 +105,14 @@ module burst_seq (
                     end
                 end
 
+                // Restart with one cycle of clear
+                // A restart is a BURST_START and must settle like one, so clear is held for a
+                // single cycle and a whole fast window follows. A further start repeats the cycle.
                 default: begin
                     if (start_edge) begin
-                        restart_left_next = 1'b1;
+                        state_next = RESTART;
                     end else if (burst_reset) begin
                         state_next = IDLE;
-                    end else if (restart_left) begin
-                        restart_left_next = 1'b0;
                     end else begin
                         fast_left_next = fast_count;
                         state_next     = FAST;
@@ -130,14 +128,12 @@ module burst_seq (
         if (!rst_n) begin
             state        <= IDLE;
             fast_left    <= 5'd0;
-            restart_left <= 1'b0;
             pending      <= 1'b0;
             clear        <= 1'b1;
             bw_switch    <= 1'b1;
         end else begin
             state        <= state_next;
             fast_left    <= fast_left_next;
-            restart_left <= restart_left_next;
             pending      <= pending_next;
             clear        <= (state_next == IDLE) || (state_next == RESTART);
             bw_switch    <= (state_next != PAYLOAD);

@@ -117,10 +117,9 @@ module burst_seq_tb;
         cycles(1);
         burst_start = 1'b0;
         burst_reset = 1'b0;
-        cycles(1);
         expect_true(clear, "restart raises clear");
-        cycles(3);
-        expect_true(!clear && clear_fell - clear_rose == 2, $sformatf("clear high two cycles on restart (%0d)", clear_fell - clear_rose));
+        cycles(4);
+        expect_true(!clear && clear_fell - clear_rose == 1, $sformatf("clear high one cycle on restart (%0d)", clear_fell - clear_rose));
         cycles(fast_count + 2);
         expect_true(bw_fell - clear_fell == fast_count, "fresh fast window after restart");
 
@@ -140,14 +139,26 @@ module burst_seq_tb;
         cycles(2);
         expect_true(!clear && clear_fell == start_cycle + 1, "a start with burst_reset is not dropped");
 
-        // Start during a burst
+        // Start during a burst, in payload and in the fast window
         $display("sequencer bench: start during a burst");
         cycles(10);
+        expect_true(!bw_switch, "payload before the restart");
+        start_cycle = cycle;
         pulse_start(1);
-        cycles(1);
-        expect_true(clear, "start during a burst restarts");
+        expect_true(clear && bw_switch, "start in payload restarts");
+        cycles(4);
+        expect_true(!clear && clear_fell - clear_rose == 1, $sformatf("payload restart clears one cycle (%0d)", clear_fell - clear_rose));
+        expect_true(clear_rose == start_cycle + 1, "payload restart raises clear at the first edge");
+        cycles(fast_count + 2);
+        expect_true(bw_fell - clear_fell == fast_count, "full fast window after a payload restart");
+        cycles(5);
+        pulse_start(1);
+        cycles(4);
+        pulse_start(1);
         cycles(3);
-        expect_true(!clear, "restart releases clear");
+        expect_true(!clear && bw_switch, "a second restart in the fast window clears again");
+        cycles(fast_count + 2);
+        expect_true(bw_fell - clear_fell == fast_count, "full fast window after a second restart");
 
         // Long start levels
         $display("sequencer bench: burst_start held for 8 cycles and for a whole burst");

@@ -7,7 +7,11 @@ PYTHON ?= python3
 IVERILOG := iverilog -g2012
 COSIM := build/rtl/burst_seq_cosim.vvp
 
-.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout drc lvs pex datasheet clean
+LAYOUT_CELLS := la_input la_gain la_int_gm
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views drc lvs pex sweep crossings datasheet clean
 
 all: rtl
 
@@ -48,7 +52,7 @@ logic: seq-bench seq-reset flow
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 test: rtl unit signoff
@@ -57,8 +61,40 @@ test: rtl unit signoff
 plots:
 	$(PYTHON) -m semburst.plots build/signoff/semburst/spec/burst/$(CORNER) doc/burst_settling_$(CORNER).png --corner $(CORNER)
 
+# Drawn core from its Magic scripts
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl circuits/%.spice
+	mkdir -p build/layout
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+layout-views: layout
+	$(PYTHON_KLAYOUT) layout/render.py $(LAYOUT_CELLS)
+
+# Checks of the drawn core, made by signoff
+drc: layout
+	signoff run signoff/core.toml --only drc
+
+lvs: layout
+	signoff run signoff/core.toml --only lvs
+
+pex: layout rtl
+	signoff run signoff/core.toml --only pex,spec
+	signoff sim $(CONFIG) ac offset_dc burst --corner $(CORNER)
+
+# Sweeps outside CI, recorded in doc/
+sweep: rtl layout
+	$(PYTHON) benches/sweep.py --corners tt,ff_hot --record doc/sweeps.rst
+
+CROSSINGS := ss_hv_cold,ff_lv_hot,ff_lv_cold,ss_bcs_cold,ff_wcs_hot
+CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start chain_offset ac loop power
+crossings: rtl layout
+	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	{ echo "Crossed corners, made by \`make crossings\`"; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
+
 # Parts not built yet
-model layout drc lvs pex datasheet:
+model datasheet:
 	@echo "$@: not built yet (signoff/pending)"; exit 1
 
 clean:

@@ -6,7 +6,7 @@ Vpdb pdb 0 {vdd}
 
 * Core under test, driven at its gate line
 * The bench reaches the internal nodes c2 and vc by their hierarchical names, and the control block opens the gate strap between them.
-Xbias in inj ef1 cml1 ef2 cml2 drv gm pd pdb vcc 0 la_bias
+Xbias in inj ef1 cml1 ef2 cml2 drv gm boost pd pdb vcc 0 la_bias
 Lbreak xbias.c2 xbias.vc 1e9
 Cinject xbias.vc inject 1
 Vinject inject 0 dc 0 ac 1
@@ -14,7 +14,7 @@ Vinject inject 0 dc 0 ac 1
 * Second opened core as the real gate-line load on c2
 * Feed it from its own supply and hold its own c2 at AC ground, because its open loop swings far in the linear analysis.
 Vccload vccload 0 {vdd}
-Xload lin linj lef1 lcml1 lef2 lcml2 ldrv lgm pd pdb vccload 0 la_bias
+Xload lin linj lef1 lcml1 lef2 lcml2 ldrv lgm lboost pd pdb vccload 0 la_bias
 Vtie xbias.c2 xload.vc 0
 Lload xload.c2 xload.vc 1e9
 Cload xload.c2 0 1
@@ -30,6 +30,7 @@ XD_cml2 cml2 cml2 0 0 sg13_hv_nmos w=10u l=1u
 Vm_drv drv drv_d 0
 XD_drv drv_d drv_d 0 0 sg13_hv_nmos w=10u l=1u
 XD_gm gm gm 0 0 sg13_hv_nmos w=10u l=1u
+XD_boost boost boost 0 0 sg13_hv_nmos w=10u l=1u
 XL_in lin lin 0 0 sg13_hv_nmos w=10u l=1u
 XL_inj linj linj 0 0 sg13_hv_nmos w=10u l=1u
 XL_ef1 lef1 lef1 0 0 sg13_hv_nmos w=10u l=1u
@@ -38,6 +39,7 @@ XL_ef2 lef2 lef2 0 0 sg13_hv_nmos w=10u l=1u
 XL_cml2 lcml2 lcml2 0 0 sg13_hv_nmos w=10u l=1u
 XL_drv ldrv ldrv 0 0 sg13_hv_nmos w=10u l=1u
 XL_gm lgm lgm 0 0 sg13_hv_nmos w=10u l=1u
+XL_boost lboost lboost 0 0 sg13_hv_nmos w=10u l=1u
 
 .options method=gear reltol=1e-4
 .save v(xbias.c2) v(xbias.vc) i(Vm_in) i(Vm_drv)

@@ -9,7 +9,7 @@ Rpd pds pd 200
 Vpdb pdbs 0 pwl(0 0 10n 0 '10n+tramp' {vdd} {tpdon} {vdd} 'tpdon+100p' 0 {tpdoff} 0 'tpdoff+100p' {vdd})
 Rpdb pdbs pdb 200
 
-Xbias in inj ef1 cml1 ef2 cml2 drv gm pd pdb vcc 0 la_bias
+Xbias in inj ef1 cml1 ef2 cml2 drv gm boost pd pdb vcc 0 la_bias
 
 * Receiving diodes with ammeters and pin wire loads
 Vm_in in in_d 0
@@ -28,6 +28,8 @@ Vm_drv drv drv_d 0
 XD_drv drv_d drv_d 0 0 sg13_hv_nmos w=10u l=1u
 Vm_gm gm gm_d 0
 XD_gm gm_d gm_d 0 0 sg13_hv_nmos w=10u l=1u
+Vm_boost boost boost_d 0
+XD_boost boost_d boost_d 0 0 sg13_hv_nmos w=10u l=1u
 Cw_in in 0 50f
 Cw_inj inj 0 50f
 Cw_ef1 ef1 0 50f
@@ -36,9 +38,10 @@ Cw_ef2 ef2 0 50f
 Cw_cml2 cml2 0 50f
 Cw_drv drv 0 50f
 Cw_gm gm 0 50f
+Cw_boost boost 0 50f
 
 .options method=gear reltol=1e-4
-.save i(Vcc) i(Vm_in) i(Vm_inj) i(Vm_ef1) i(Vm_cml1) i(Vm_ef2) i(Vm_cml2) i(Vm_drv) i(Vm_gm)
+.save i(Vcc) i(Vm_in) i(Vm_inj) i(Vm_ef1) i(Vm_cml1) i(Vm_ef2) i(Vm_cml2) i(Vm_drv) i(Vm_gm) i(Vm_boost)
 
 .control
 tran 50p 1100n 0 0.2n
@@ -71,7 +74,7 @@ let pd_ua = -i_pd * 1e6
 let wake_last = 0
 let wake_peak = 0
 let late = time gt 800n
-foreach pin in in inj ef1 cml1 ef2 cml2 drv gm
+foreach pin in in inj ef1 cml1 ef2 cml2 drv gm boost
   let i_final = 0
   meas tran i_final avg i(Vm_$pin) from=1080n to=1100n
   if i_final < 1e-6

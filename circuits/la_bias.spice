@@ -1,5 +1,5 @@
 * Bandgap bias with power-down
-.subckt la_bias ib_in ib_inj ib_ef1 ib_cml1 ib_ef2 ib_cml2 ib_drv ib_gm pd pdb vcc vss
+.subckt la_bias ib_in ib_inj ib_ef1 ib_cml1 ib_ef2 ib_cml2 ib_drv ib_gm ib_boost pd pdb vcc vss
 
 * Brokaw core, 8:1 emitter area
 XQ1a vp1 vbg e vss npn13G2 Nx=1 ; 25 uA, two instances to average the area spread
@@ -56,6 +56,8 @@ XMdrv ib_drv vc sdrv vcc sg13_hv_pmos w=40u l=1u ; constant output unit, half of
 XMgm ib_gm vc sgm vcc sg13_hv_pmos w=40u l=1u
 XRdrv vcc sdrv vss rppd w=1u l=10u b=0 ; same degeneration as Mo
 XRgm vcc sgm vss rppd w=1u l=10u b=0
+XMboost ib_boost vc sboost vcc sg13_hv_pmos w=40u l=1u ; constant output for the acquisition boost's threshold
+XRboost vcc sboost vss rppd w=1u l=10u b=0
 
 * Start-up
 * The kick pulls the gate line to a replica level near the final current, not to vss, so the wake-up surge stays small.
@@ -83,4 +85,5 @@ XMoff_ef2 ib_ef2 pd vss vss sg13_hv_nmos w=1u l=0.5u
 XMoff_cml2 ib_cml2 pd vss vss sg13_hv_nmos w=1u l=0.5u
 XMoff_drv ib_drv pd vss vss sg13_hv_nmos w=1u l=0.5u
 XMoff_gm ib_gm pd vss vss sg13_hv_nmos w=1u l=0.5u
+XMoff_boost ib_boost pd vss vss sg13_hv_nmos w=1u l=0.5u
 .ends

@@ -10,7 +10,7 @@ Xls_clear clear clr clrb vddl vcc vss la_ls
 Xls_bw bw_switch bw bwb vddl vcc vss la_ls
 
 * references
-Xbias ib_in ib_inj ib_ef1 ib_cml1 ib_ef2 ib_cml2 ib_drv ib_gm pd_h pd_hb vcc vss la_bias
+Xbias ib_in ib_inj ib_ef1 ib_cml1 ib_ef2 ib_cml2 ib_drv ib_gm ib_boost pd_h pd_hb vcc vss la_bias
 
 * signal chain
 Xinput inp inn s1p s1n vinjp vinjn ib_in ib_inj vcc vss la_input
@@ -21,6 +21,7 @@ Xdriver s3p s3n outp outn ib_drv vcc vss la_driver
 * offset integrator
 Xgm outp outn vgmp vgmn vgmp vgmn bw bwb ib_gm vcc vss la_int_gm
 Xhold vgmp vgmn clr clrb vcc vss la_int_hold
+Xboost outp outn vgmp vgmn bw ib_boost vcc vss la_int_boost
 
 * wire load estimates
 Cw_s1p s1p vss 8f
@@ -47,6 +48,7 @@ Cw_ib_ef2 ib_ef2 vss 20f
 Cw_ib_cml2 ib_cml2 vss 20f
 Cw_ib_drv ib_drv vss 20f
 Cw_ib_gm ib_gm vss 20f
+Cw_ib_boost ib_boost vss 20f
 .ends semburst_open
 
 .subckt semburst inp inn outp outn clear bw_switch pd vcc vddl vss

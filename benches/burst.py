@@ -7,10 +7,25 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semburst import channel, measure, spice  # noqa: E402
 
-parser = argparse.ArgumentParser(description="two bursts of opposite offset through the whole channel")
+# Worst PRBS7 start state of the recorded sweep (make sweep, doc/sweeps.rst)
+WORST_STATE = 0x7F
+
+# The chain's own offset, |mean| + 3 sigma of chain_offset at tt over 30 seeds, adds to the
+# TIA's offset in the last two bursts.
+CHAIN_OFFSET_3SIGMA = 24.1e-3
+
+# The bursts with the chain's offset are judged over a shorter PRBS7 window, which still holds
+# 200 payload bits after 40 ns, to keep the transient short.
+SHORT_WINDOW = 60e-9
+
+parser = argparse.ArgumentParser(description="bursts of both signs through the whole channel")
+parser.add_argument("--state", type=lambda text: int(text, 0), default=WORST_STATE,
+                    help="PRBS7 start state of every burst")
+parser.add_argument("--single", choices=("pos", "neg"),
+                    help="one burst of this sign with no identical-digit runs (for sweeps)")
 parser.add_argument("--offset-mv", type=float, default=channel.OFFSET * 1e3,
-                    help="magnitude of each burst's offset at the input pins")
-offset = parser.parse_args().offset_mv * 1e-3
+                    help="offset of the single burst")
+args = parser.parse_args()
 
 folder, header, netlist, vcm_in = spice.corner_environment()
 
@@ -18,38 +33,65 @@ folder, header, netlist, vcm_in = spice.corner_environment()
 print("burst bench: closed-loop DC map", flush=True)
 dcmap = channel.run_dc_map(header, netlist, folder)
 
-# Schedule two bursts of opposite offset
-edges = channel.clock_edges(400)
-first = channel.Burst(start=edges[45] - channel.CLOCK / 2, offset=+offset)
-reset_at = edges[int((first.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
-second = channel.Burst(start=reset_at + 10 * channel.CLOCK, offset=-offset)
-t_end = second.end + 2e-9
-starts = channel.pulse_events(first.start, 1) + channel.pulse_events(second.start, 1)
-resets = channel.pulse_events(reset_at, 1)
+# Schedule the bursts
+# The first burst starts 190 ns after pd falls, when the macro's supply current has settled,
+# so that the burst rows measure bursts and not the wake-up.
+edges = channel.clock_edges(700)
+first_start = edges[69] - channel.CLOCK / 2
 pd_events = [(30e-9, 0)]
+if args.single:
+    sign = 1 if args.single == "pos" else -1
+    bursts = [channel.Burst(start=first_start, offset=sign * args.offset_mv * 1e-3, with_runs=False,
+                            state=args.state)]
+    names = [args.single]
+    resets = []
+else:
+    first = channel.Burst(start=first_start, offset=+channel.OFFSET, state=args.state)
+    reset_first = edges[int((first.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
+    second = channel.Burst(start=reset_first + 4 * channel.CLOCK, offset=-channel.OFFSET, state=args.state)
+    reset_second = edges[int((second.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
+    large = channel.OFFSET + CHAIN_OFFSET_3SIGMA
+    third = channel.Burst(start=reset_second + 4 * channel.CLOCK, offset=+large, with_runs=False,
+                          window=SHORT_WINDOW + 2 * channel.CLOCK, state=args.state)
+    fourth = channel.restart_after(third, edges, -large, window=SHORT_WINDOW)
+    bursts = [first, second, third, fourth]
+    names = ["pos", "neg", "offset", "restart"]
+    resets = channel.pulse_events(reset_first, 1) + channel.pulse_events(reset_second, 1)
+t_end = bursts[-1].end + 2e-9
+starts = [event for burst in bursts for event in channel.pulse_events(burst.start, 1)]
 
-print("burst bench: transient with the sequencer", flush=True)
-text = channel.deck(header, netlist, vcm_in, [first, second], t_end, pd_events, starts, resets)
+print(f"burst bench: transient with the sequencer, {len(bursts)} bursts, state 0x{args.state:02x}",
+      flush=True)
+text = channel.deck(header, netlist, vcm_in, bursts, t_end, pd_events, starts, resets)
 spice.run(text, folder, "channel")
 wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
 
-# Judge both bursts
-results = []
-for burst in (first, second):
+# Judge every burst from its own BURST_START
+results = {}
+windows = [channel.WINDOW, channel.WINDOW, SHORT_WINDOW, SHORT_WINDOW]
+for name, burst, window in zip(names, bursts, windows):
     t_ref = measure.crossing(wave["x"], wave["start"], 0.5 * wave["start"].max(), "rise", after=burst.start - 1e-9)
-    results.append(channel.burst_figures(wave, dcmap, burst, t_ref, channel.WINDOW))
-
-for name, result in zip(("pos", "neg"), results):
+    result = channel.burst_figures(wave, dcmap, burst, t_ref, window)
+    results[name] = result
     print(f"settle_{name}_ns = {result['settle'] * 1e9:.3f}")
     print(f"at_bw_{name}_mv = {result['at_bw'] * 1e3:.4f}")
     print(f"errors_{name} = {result['errors']}")
     print(f"final_{name}_mv = {result['final'] * 1e3:.4f}")
-print(f"static_pos_mv = {dcmap.static_residual(offset) * 1e3:.4f}")
-print(f"static_neg_mv = {dcmap.static_residual(-offset) * 1e3:.4f}")
 print(f"chain_gain_vv = {dcmap.gain:.2f}")
-worst = channel.combine(results)
+print(f"supply_ma = {channel.supply_current(wave, first_start - 20e-9, first_start) * 1e3:.3f}")
+if args.single:
+    sys.exit(0)
+
+# Locked figures over the two 20 mV bursts
+print(f"static_pos_mv = {dcmap.static_residual(channel.OFFSET) * 1e3:.4f}")
+print(f"static_neg_mv = {dcmap.static_residual(-channel.OFFSET) * 1e3:.4f}")
+worst = channel.combine([results["pos"], results["neg"]])
 print(f"at_bw_mv = {worst['at_bw'] * 1e3:.4f}")
 print(f"settle_ns = {worst['settle'] * 1e9:.3f}")
 print(f"errors = {worst['errors']}")
 print(f"swing_mvpp = {worst['swing'] * 1e3:.1f}")
 print(f"cid_shift_mv = {worst['cid'] * 1e3:.4f}")
+
+# Bursts with the chain's offset
+print(f"offset_mv = {large * 1e3:.2f}")
+print(f"errors_large = {results['offset']['errors'] + results['restart']['errors']}")

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from semburst import channel, spice  # noqa: E402
+from semburst import channel, measure, spice  # noqa: E402
 
 folder, header, netlist, vcm_in = spice.corner_environment()
 
@@ -26,7 +26,13 @@ spice.run(text, folder, "channel")
 wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
 
 # Judge from pd falling
+# The supply current is judged against its mean over the last 10 ns of the fast window, because
+# the fast cell's tail leaves the supply when bw_switch falls.
 result = channel.burst_figures(wave, dcmap, burst, t_pd, 195e-9)
+t_bw = measure.crossing(wave["x"], wave["bw"], 0.5 * wave["bw"].max(), "fall", after=result["t_clear"])
+supply_ns = channel.supply_settle(wave, t_pd, t_bw)
 print(f"clear_release_ns = {(result['t_clear'] - t_pd) * 1e9:.2f}")
+print(f"supply_ma = {channel.supply_current(wave, t_bw - 10e-9, t_bw) * 1e3:.3f}")
+print(f"supply_settle_ns = {supply_ns * 1e9:.2f}")
 print(f"final_mv = {result['final'] * 1e3:.4f}")
 print(f"wake_ns = {result['settle'] * 1e9:.3f}")

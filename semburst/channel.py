@@ -31,12 +31,13 @@ class Burst:
     lead: float = 2e-9
     window: float = WINDOW
     with_runs: bool = True
+    state: int = 0x7F
     bits: np.ndarray = field(default=None)
     runs: list = field(default_factory=list)
 
     def __post_init__(self):
         if self.bits is None:
-            self.bits, self.runs = burst_bits(self.window, self.with_runs)
+            self.bits, self.runs = burst_bits(self.window, self.with_runs, self.state)
 
     @property
     def data_start(self):
@@ -47,11 +48,11 @@ class Burst:
         return self.data_start + self.bits.size * BIT
 
 
-def burst_bits(window=WINDOW, with_runs=True):
+def burst_bits(window=WINDOW, with_runs=True, state=0x7F):
     """PRBS7 over the settling window, then a run of ones, PRBS7, a run of zeros, PRBS7."""
     window_bits = int(round(window / BIT)) + 40
     filler = measure.prbs7(24, state=0x35)
-    parts = [measure.prbs7(window_bits)]
+    parts = [measure.prbs7(window_bits, state=state)]
     if with_runs:
         parts += [np.ones(RUN_BITS, int), filler, np.zeros(RUN_BITS, int), filler]
     runs, position = [], 0
@@ -66,9 +67,16 @@ def differential_wave(bursts, t_end):
     """Differential TIA output: offset and data of each burst, zero between bursts."""
     points = [(0.0, 0.0)]
     for burst in bursts:
-        points.append((burst.data_start - EDGE, 0.0))
         value = burst.offset + (DATA_PP / 2 if burst.bits[0] else -DATA_PP / 2)
-        points.append((burst.data_start, value))
+        if burst.data_start - EDGE < points[-1][0]:
+            # Join a burst that starts where the last one ends, with no idle gap
+            if abs(points[-2][0] - burst.data_start) > 1e-15:
+                raise MeasurementError("bursts overlap")
+            points.pop()
+            points.append((burst.data_start + EDGE, value))
+        else:
+            points.append((burst.data_start - EDGE, 0.0))
+            points.append((burst.data_start, value))
         for index in range(1, burst.bits.size):
             if burst.bits[index] != burst.bits[index - 1]:
                 edge = burst.data_start + index * BIT
@@ -127,6 +135,22 @@ def logic_pwl(name, node, events, high="{vddl}", edge=50e-12, initial=0):
         points.append(f"{time + edge:.6e} {high if level else 0}")
         state = level
     return f"{name} {node} 0 PWL({' '.join(points)})"
+
+
+def restart_after(burst, edges, offset, window=WINDOW):
+    """A burst whose BURST_START falls during the payload of another, and whose data follows it.
+
+    The first burst is cut short at the new burst's data, so the TIA output steps from one
+    offset to the other with no idle gap, as a MAC that omits burst_reset would send it.
+    """
+    earliest = burst.start + window + CLOCK
+    start = next(edge - CLOCK / 2 for edge in edges if edge - CLOCK / 2 >= earliest)
+    follower = Burst(start=start, offset=offset, window=window, with_runs=False, state=burst.state)
+    keep = int(round((follower.data_start - burst.data_start) / BIT))
+    if keep > burst.bits.size or any(run + RUN_BITS > keep for run in burst.runs):
+        raise MeasurementError("the restart would cut into the first burst's own bits")
+    burst.bits = burst.bits[:keep]
+    return follower
 
 
 def clock_edges(count, phase=1.0e-9):
@@ -191,6 +215,26 @@ wrdata channel.txt v(outp)-v(outn) v(xdut.vintp)-v(xdut.vintn) v(clear) v(bw_swi
 
 
 CHANNEL_COLUMNS = ["vout", "vint", "clear", "bw", "start", "ivcc"]
+
+
+def supply_current(table, t_from, t_to):
+    """Mean current drawn from vcc over a window."""
+    t, ivcc = measure._checked(table["x"], table["ivcc"])
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasurementError("supply window outside the waveform")
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("too few points in the supply window")
+    return float(-np.trapezoid(ivcc[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def supply_settle(table, t_from, t_final, average=10e-9, tolerance=0.01):
+    """Time from t_from until the vcc current stays within tolerance of its mean just before t_final."""
+    final = supply_current(table, t_final - average, t_final)
+    if final <= 0:
+        raise MeasurementError("the macro draws no supply current")
+    drawn = -np.asarray(table["ivcc"], dtype=float)
+    return measure.settle_time(table["x"], drawn - final, t_from, t_final - t_from, tolerance * final)
 
 
 def dc_map_deck(header, netlist, offsets):

@@ -21,7 +21,7 @@ def corner_environment():
             float(os.environ["SIGNOFF_VCM_IN"]))
 
 
-def run(deck_text, folder, name, timeout_minutes=25):
+def run(deck_text, folder, name, timeout_minutes=38):
     """Write a deck, run ngspice in batch mode on one thread, and fail on any error line."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"

@@ -80,3 +80,72 @@ def test_combine_picks_the_worse_burst_in_either_order():
         assert worst == {"settle": 31e-9, "errors": 2, "swing": 0.55, "cid": 0.4e-3, "at_bw": -0.5e-3}
     with pytest.raises(MeasurementError):
         channel.combine([])
+
+
+def supply_table(tau=20e-9, final=0.025, t_pd=30e-9):
+    t = np.arange(0, 300e-9, 0.1e-9)
+    drawn = np.where(t > t_pd, final * (1 - np.exp(-(t - t_pd) / tau)), 1e-6)
+    return {"x": t, "ivcc": -drawn}
+
+
+def test_supply_current_is_the_mean_drawn():
+    table = supply_table()
+    assert channel.supply_current(table, 250e-9, 290e-9) == pytest.approx(0.025, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_supply_settle_known_exponential(tau):
+    table = supply_table(tau=tau)
+    # 1 % of final is reached ln(100) time constants after pd falls
+    assert channel.supply_settle(table, 30e-9, 290e-9) == pytest.approx(tau * np.log(100), rel=0.02)
+
+
+def test_supply_settle_sees_a_late_dip():
+    table = supply_table(tau=10e-9)
+    dip = (table["x"] > 200e-9) & (table["x"] < 210e-9)
+    table["ivcc"][dip] *= 0.9
+    assert channel.supply_settle(table, 30e-9, 290e-9) == pytest.approx(180e-9, abs=0.2e-9)
+
+
+def test_supply_settle_refuses_a_dead_supply():
+    table = supply_table()
+    table["ivcc"] = np.zeros_like(table["x"])
+    with pytest.raises(MeasurementError):
+        channel.supply_settle(table, 30e-9, 290e-9)
+
+
+def test_supply_window_outside_the_wave_fails():
+    with pytest.raises(MeasurementError):
+        channel.supply_current(supply_table(), 250e-9, 400e-9)
+
+
+def test_contiguous_bursts_step_from_one_offset_to_the_other():
+    edges = channel.clock_edges(200)
+    first = channel.Burst(start=edges[20] - channel.CLOCK / 2, offset=0.03, with_runs=False,
+                          window=channel.WINDOW + 2 * channel.CLOCK)
+    second = channel.restart_after(first, edges, -0.03)
+    assert second.start - first.start >= channel.WINDOW
+    assert first.end == pytest.approx(second.data_start, abs=1e-15)
+    points = channel.differential_wave([first, second], second.end + 1e-9)
+    times = np.array([point[0] for point in points])
+    values = np.array([point[1] for point in points])
+    assert np.all(np.diff(times) > 0)
+    # no return to zero between the two bursts
+    between = (times > first.data_start) & (times < second.end)
+    assert np.all(np.abs(values[between]) > 0.02)
+    assert values[np.searchsorted(times, first.end) - 1] > 0.02
+    assert values[np.searchsorted(times, second.data_start + 0.2e-9)] < -0.02
+
+
+def test_restart_refuses_to_cut_the_runs():
+    edges = channel.clock_edges(200)
+    first = channel.Burst(start=edges[20] - channel.CLOCK / 2, offset=0.03, with_runs=True)
+    with pytest.raises(MeasurementError):
+        channel.restart_after(first, edges, -0.03)
+
+
+def test_prbs7_state_moves_the_bits():
+    one = channel.Burst(start=10e-9, offset=0.02, state=0x7F, with_runs=False)
+    other = channel.Burst(start=10e-9, offset=0.02, state=0x01, with_runs=False)
+    assert not np.array_equal(one.bits, other.bits)
+    assert one.bits.size == other.bits.size

@@ -2,8 +2,8 @@
 .subckt la_int_gm senp senn vintp vintn cmp cmn bw bwb ib_gm vcc vss
 
 * Sense low-pass
-xrsense_p senp sense_p vss rppd w=2u l=5.4u b=0 ; 0.7k with the pair gates, pole near 200 MHz
-xrsense_n senn sense_n vss rppd w=2u l=5.4u b=0
+xrsense_p senp sense_p vss rppd w=2u l=2.7u b=0 ; 0.35k with the pair gates, pole near 400 MHz
+xrsense_n senn sense_n vss rppd w=2u l=2.7u b=0
 
 * Reference diode
 xmbias ib_gm ib_gm bias_source vss sg13_hv_nmos w=10u l=1u ng=2 ; 50 uA at 5 uA/um

@@ -173,8 +173,8 @@ set rows {}
 
 # Bias resistors
 lappend rows [list vss 1.0 [list \
-    [chain xrsense_p 2 5.4 1 senp sense_p] \
-    [chain xrsense_n 2 5.4 1 senn sense_n] \
+    [chain xrsense_p 2 2.7 1 senp sense_p] \
+    [chain xrsense_n 2 2.7 1 senn sense_n] \
     [chain xrbias 2 30.8 1 bias_source vss] \
     [chain xrramp_source 1 7.7 1 vcc ramp_source_source] \
     [chain xrramp_diode 2 30.8 1 ramp_diode_source vss] \

@@ -41,8 +41,8 @@ Csense_n outn 0 30f
 .save v(inp) v(inn) v(outp) v(outn) v(vcc) i(vmeter)
 .save v(in_outp) v(in_outn) v(g1_outp) v(g1_outn) v(g2_outp) v(g2_outn)
 .save v(xinput.emit_p) v(xinput.emit_n) v(xdriver.emit_p) v(xdriver.emit_n)
-.save v(xg1.coll_p) v(xg1.coll_n) v(xg1.emit_p) v(xg1.emit_n)
-.save v(xg2.coll_p) v(xg2.coll_n) v(xg2.emit_p) v(xg2.emit_n)
+.save v(xg1.coll_p) v(xg1.coll_n) v(xg1.emit_p1) v(xg1.emit_n1)
+.save v(xg2.coll_p) v(xg2.coll_n) v(xg2.emit_p1) v(xg2.emit_n1)
 
 .control
 * measure the gain with a small input step
@@ -107,10 +107,10 @@ foreach offset 0 0.02 -0.02
   let tail[0] = @n.xinput.xm_tail.nsg13_hv_nmos[vds] - @n.xinput.xm_tail.nsg13_hv_nmos[vdss]
   let tail[1] = @n.xinput.xm_tail_injp.nsg13_hv_nmos[vds] - @n.xinput.xm_tail_injp.nsg13_hv_nmos[vdss]
   let tail[2] = @n.xinput.xm_tail_injn.nsg13_hv_nmos[vds] - @n.xinput.xm_tail_injn.nsg13_hv_nmos[vdss]
-  let tail[3] = @n.xg1.xm_tail.nsg13_hv_nmos[vds] - @n.xg1.xm_tail.nsg13_hv_nmos[vdss]
+  let tail[3] = @n.xg1.xm_tail1.nsg13_hv_nmos[vds] - @n.xg1.xm_tail1.nsg13_hv_nmos[vdss]
   let tail[4] = @n.xg1.xm_tail_efp.nsg13_hv_nmos[vds] - @n.xg1.xm_tail_efp.nsg13_hv_nmos[vdss]
   let tail[5] = @n.xg1.xm_tail_efn.nsg13_hv_nmos[vds] - @n.xg1.xm_tail_efn.nsg13_hv_nmos[vdss]
-  let tail[6] = @n.xg2.xm_tail.nsg13_hv_nmos[vds] - @n.xg2.xm_tail.nsg13_hv_nmos[vdss]
+  let tail[6] = @n.xg2.xm_tail1.nsg13_hv_nmos[vds] - @n.xg2.xm_tail1.nsg13_hv_nmos[vdss]
   let tail[7] = @n.xg2.xm_tail_efp.nsg13_hv_nmos[vds] - @n.xg2.xm_tail_efp.nsg13_hv_nmos[vdss]
   let tail[8] = @n.xg2.xm_tail_efn.nsg13_hv_nmos[vds] - @n.xg2.xm_tail_efn.nsg13_hv_nmos[vdss]
   let tail[9] = @n.xdriver.xm_tail.nsg13_hv_nmos[vds] - @n.xdriver.xm_tail.nsg13_hv_nmos[vdss]
@@ -121,15 +121,15 @@ foreach offset 0 0.02 -0.02
   let vce_low_z = vector(6)
   let vce_low_z[0] = v(in_outn) - v(xinput.emit_p)
   let vce_low_z[1] = v(in_outp) - v(xinput.emit_n)
-  let vce_low_z[2] = v(xg2.coll_n) - v(xg2.emit_p)
-  let vce_low_z[3] = v(xg2.coll_p) - v(xg2.emit_n)
+  let vce_low_z[2] = v(xg2.coll_n) - v(xg2.emit_p1)
+  let vce_low_z[3] = v(xg2.coll_p) - v(xg2.emit_n1)
   let vce_low_z[4] = v(outn) - v(xdriver.emit_p)
   let vce_low_z[5] = v(outp) - v(xdriver.emit_n)
 
 * collector-emitter voltages, bases fed through load resistors
   let vce_high_z = vector(6)
-  let vce_high_z[0] = v(xg1.coll_n) - v(xg1.emit_p)
-  let vce_high_z[1] = v(xg1.coll_p) - v(xg1.emit_n)
+  let vce_high_z[0] = v(xg1.coll_n) - v(xg1.emit_p1)
+  let vce_high_z[1] = v(xg1.coll_p) - v(xg1.emit_n1)
   let vce_high_z[2] = v(vcc) - v(g1_outp)
   let vce_high_z[3] = v(vcc) - v(g1_outn)
   let vce_high_z[4] = v(vcc) - v(g2_outp)

@@ -11,7 +11,7 @@ LAYOUT_CELLS := la_input la_gain la_int_gm
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views drc lvs pex sweep crossings datasheet clean
+.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views drc lvs pex sweep crossings noise-contributors datasheet clean
 
 all: rtl
 
@@ -88,10 +88,15 @@ sweep: rtl layout
 	$(PYTHON) benches/sweep.py --corners tt,ff_hot --record doc/sweeps.rst
 
 CROSSINGS := ss_hv_cold,ff_lv_hot,ff_lv_cold,ss_bcs_cold,ff_wcs_hot
-CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start chain_offset ac loop power
+CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start int_boost chain_offset offset_dc ac loop power
 crossings: rtl layout
-	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	{ echo "Crossed corners, made by \`make crossings\`"; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
+
+# Largest noise contributors at tt, schematic
+noise-contributors:
+	signoff sim signoff/sweeps/sweep.toml noise_contributors --corner tt --schematic --out build/noise_contributors
+	$(PYTHON) -m semburst.contributors build/noise_contributors/spec/noise_contributors/tt/run.log doc/noise_contributors.rst
 
 # Parts not built yet
 model datasheet:

@@ -43,16 +43,16 @@ xmexcess_n excess_n excess_n vss vss sg13_hv_nmos w=16u l=0.5u ng=4
 * Pull side
 xrpull_n excess_p pull_gate_n vss rppd w=0.5u l=24u b=0 ; 12.5k, delays the pull as much as the push mirror
 xrpull_p excess_n pull_gate_p vss rppd w=0.5u l=24u b=0
-xmpull_n vintn pull_gate_n vss vss sg13_hv_nmos w=56u l=0.5u ng=14 ; 3.5 times the excess
-xmpull_p vintp pull_gate_p vss vss sg13_hv_nmos w=56u l=0.5u ng=14
+xmpull_n vintn pull_gate_n vss vss sg13_hv_nmos w=34u l=0.5u ng=8 ; about twice the excess, more overshoots the null at tt
+xmpull_p vintp pull_gate_p vss vss sg13_hv_nmos w=34u l=0.5u ng=8
 
 * Push side
 xmfeed_p push_p excess_p vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; copies the excess one to one
 xmfeed_n push_n excess_n vss vss sg13_hv_nmos w=16u l=0.5u ng=4
 xmpush_diode_p push_p push_p vcc vcc sg13_hv_pmos w=16u l=0.5u ng=4
 xmpush_diode_n push_n push_n vcc vcc sg13_hv_pmos w=16u l=0.5u ng=4
-xmpush_p vintp push_p vcc vcc sg13_hv_pmos w=56u l=0.5u ng=14 ; 3.5 times the excess
-xmpush_n vintn push_n vcc vcc sg13_hv_pmos w=56u l=0.5u ng=14
+xmpush_p vintp push_p vcc vcc sg13_hv_pmos w=34u l=0.5u ng=8 ; about twice the excess, like the pull side
+xmpush_n vintn push_n vcc vcc sg13_hv_pmos w=34u l=0.5u ng=8
 
 * Wire loads
 Cw_senp senp vss 5f ; wire load estimate

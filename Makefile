@@ -9,9 +9,11 @@ COSIM := build/rtl/burst_seq_cosim.vvp
 
 LAYOUT_CELLS := la_input la_gain la_int_gm
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+# The layout scripts add EXTBlock with KLayout's Python module, through PYTHON_EXE
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 
-.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views drc lvs pex sweep crossings noise-contributors datasheet clean
+.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views extracted drc lvs pex sweep crossings noise-contributors datasheet clean
 
 all: rtl
 
@@ -52,7 +54,7 @@ logic: seq-bench seq-reset flow
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 test: rtl unit signoff
@@ -70,7 +72,12 @@ build/layout/%.gds: layout/%.tcl circuits/%.spice
 	test -s $@
 
 layout-views: layout
-	$(PYTHON_KLAYOUT) layout/render.py $(LAYOUT_CELLS)
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_CELLS)
+
+# Extracted core with each device's fingers joined, for the macro's transients
+extracted: layout
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) -m semburst.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # Checks of the drawn core, made by signoff
 drc: layout
@@ -79,17 +86,17 @@ drc: layout
 lvs: layout
 	signoff run signoff/core.toml --only lvs
 
-pex: layout rtl
+pex: extracted rtl
 	signoff run signoff/core.toml --only pex,spec
 	signoff sim $(CONFIG) ac offset_dc burst --corner $(CORNER)
 
 # Sweeps outside CI, recorded in doc/
-sweep: rtl layout
+sweep: rtl extracted
 	$(PYTHON) benches/sweep.py --corners tt,ff_hot --record doc/sweeps.rst
 
 CROSSINGS := ss_hv_cold,ff_lv_hot,ff_lv_cold,ss_bcs_cold,ff_wcs_hot
 CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start int_boost chain_offset offset_dc ac loop power
-crossings: rtl layout
+crossings: rtl extracted
 	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	{ echo "Crossed corners, made by \`make crossings\`"; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
 

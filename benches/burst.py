@@ -34,10 +34,10 @@ print("burst bench: closed-loop DC map", flush=True)
 dcmap = channel.run_dc_map(header, netlist, folder)
 
 # Schedule the bursts
-# The first burst starts 190 ns after pd falls, when the macro's supply current has settled,
-# so that the burst rows measure bursts and not the wake-up.
+# The first burst starts 161 ns after pd falls, when the macro's supply current has settled
+# (wake bench), so that the burst rows measure bursts and not the wake-up.
 edges = channel.clock_edges(700)
-first_start = edges[69] - channel.CLOCK / 2
+first_start = edges[60] - channel.CLOCK / 2
 pd_events = [(30e-9, 0)]
 if args.single:
     sign = 1 if args.single == "pos" else -1

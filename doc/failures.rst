@@ -125,8 +125,49 @@ Fast cell restart
   In payload mode the off fast pair pulled its fold nodes to 0.2 V, and on a restart vint fell by
   0.9 V at ss_cold. The source followers hold the pair sources up.
 
+Acquisition boost overshoot
+  The first acquisition boost pushed 3.5 times its excess current into vint, about 280 uA at tt.
+  It turned off about 3 ns after the filtered output mean fell below its threshold, and a 20 mV
+  burst overshot the null by 5.7 mV at 10 ns (scratch acquisition deck, tt, schematic, bench
+  control edges). At about twice the excess (170 uA at tt, int_boost) the overshoot is 2.3 mV and
+  the burst still settles in 25 ns on that deck.
+
+Preamble margin without the wire-load estimates
+  With the Cw_ estimates gone from the split blocks, the preamble loop margin fell to 59.6 degrees
+  at ff_hot (loop, schematic). The sense low-pass now sits near 400 MHz (0.35 kohm), which gives
+  66.6 degrees at ff_hot and 74 degrees at tt (loop, schematic). The filtering it gave up did
+  little, because the Gm cells are linear over the whole limited swing.
+
+Drawn core
+----------
+
+Extracted operating points stalled
+  Magic extracts each rppd body as a node tied only by capacitance, so the extracted operating
+  points went through gmin stepping and the closed-loop DC map of the burst bench took over
+  eight minutes (burst, tt, extracted). Every deck of the macro configuration now runs with a
+  1 Tohm shunt on each node.
+
+Extracted transients five times slower
+  Magic's netlist has one PSP instance a finger, 1124 devices in the three drawn blocks against
+  about 300 in their schematics, and 11957 circuit equations against 3655. One closed-loop
+  operating point took 21.9 s against 4.2 s on the schematic (offset_dc, tt). make extracted now
+  joins each device's fingers (python -m semburst.fingers), and signoff matches that netlist to the
+  schematic and to Magic's capacitance. The same operating point takes 8.1 s.
+
+Gain stage bandwidth after extraction
+  The extracted la_gain stage reached 16.3 GHz at ss_hot against 23.5 GHz on its schematic
+  (core_gain). Most of the loss is the coupling of the output runs to the poly of the 300 um
+  follower tails. The Metal2 on the tails' source strips was removed and the buses narrowed,
+  which halved the output capacitance to vss.
+
 Whole channel and benches
 -------------------------
+
+Burst bench past its time-out
+  With the large-offset burst and the restart added, the burst transient ran over 860 ns and was
+  stopped by the bench's 25-minute limit while the machine ran twice as many jobs as cores (burst,
+  tt, schematic). The first burst now starts 161 ns after pd falls, the bursts follow each other
+  after four cycles, the large-offset bursts are judged over 60 ns, and ngspice gets 38 minutes.
 
 Sequencer counted two edges per clock
   In the first burst run (burst, tt) bw_switch stayed high for 4 cycles with fast_count at 9. The

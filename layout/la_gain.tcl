@@ -299,19 +299,7 @@ select top cell
 gds write ../la_gain.gds
 puts "la_gain: wrote build/layout/la_gain.gds"
 
-# Add EXTBlock over each rppd, where Magic leaves it out
-set fix {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        region = db.Region(cell.shapes(layout.layer(14, 0))) + db.Region(cell.shapes(layout.layer(28, 0)))
-        cell.shapes(extblock).insert(region.merged())
-layout.write(sys.argv[1])
-}
-exec $::env(PYTHON_EXE) -c $fix ../la_gain.gds
+# Add the EXTBlock that Magic leaves off rppd
+exec $::env(PYTHON_EXE) ../../../layout/extblock.py ../la_gain.gds
 puts "la_gain: added EXTBlock"
 quit -noprompt

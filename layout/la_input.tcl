@@ -358,22 +358,7 @@ puts "la_input: writing GDS"
 select top cell
 gds write $root/build/layout/la_input.gds
 
-# Add the EXTBlock that Magic leaves off rppd, over each body and its heads
-set fix [open $root/build/layout/la_input/extblock.py w]
-puts $fix {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly = layout.layer(5, 0)
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        body = db.Region(cell.shapes(poly)).merged().bbox()
-        cell.shapes(extblock).insert(body.enlarged(200, 180))
-layout.write(sys.argv[1])
-}
-close $fix
-exec $::env(PYTHON_EXE) $root/build/layout/la_input/extblock.py $root/build/layout/la_input.gds
+# Add the EXTBlock that Magic leaves off rppd
+exec $::env(PYTHON_EXE) $root/layout/extblock.py $root/build/layout/la_input.gds
 puts "la_input: done"
 quit -noprompt

@@ -639,22 +639,7 @@ puts "la_int_gm: bounding box [box values]"
 puts "la_int_gm: writing build/layout/la_int_gm.gds"
 gds write build/layout/la_int_gm.gds
 
-# Add the implant block over each rppd body, which Magic leaves out of the GDS
-set script [open $scratch/extblock.py w]
-puts $script {import sys
-import klayout.db as db
-
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly = layout.layer(5, 0)
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        body = db.Region(cell.shapes(poly)).merged().bbox()
-        cell.shapes(extblock).insert(body.enlarged(200, 180))
-layout.write(sys.argv[1])
-}
-close $script
-exec $::env(PYTHON_EXE) $scratch/extblock.py build/layout/la_int_gm.gds
+# Add the EXTBlock that Magic leaves off rppd
+exec $::env(PYTHON_EXE) layout/extblock.py build/layout/la_int_gm.gds
 puts "la_int_gm: done"
 quit -noprompt

@@ -92,13 +92,13 @@ pex: extracted rtl
 
 # Sweeps outside CI, recorded in doc/
 sweep: rtl extracted
-	$(PYTHON) benches/sweep.py --corners tt,ff_hot --record doc/sweeps.rst
+	$(PYTHON) benches/sweep.py --corners tt,ss_hot --record doc/sweeps.rst
 
 CROSSINGS := ss_hv_cold,ff_lv_hot,ff_lv_cold,ss_bcs_cold,ff_wcs_hot
-CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start int_boost chain_offset offset_dc ac loop power
+CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start int_boost headroom offset_dc ac loop power
 crossings: rtl extracted
-	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
-	{ echo "Crossed corners, made by \`make crossings\`"; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
+	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings
+	{ echo "# Crossed corners"; echo; echo "Block benches at the crossings of process, supply, temperature and passives, on the schematic. Made by \`make crossings\`."; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
 
 # Largest noise contributors at tt, schematic
 noise-contributors:

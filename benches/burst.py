@@ -48,7 +48,8 @@ if args.single:
 else:
     first = channel.Burst(start=first_start, offset=+channel.OFFSET, state=args.state)
     reset_first = edges[int((first.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
-    second = channel.Burst(start=reset_first + 4 * channel.CLOCK, offset=-channel.OFFSET, state=args.state)
+    second = channel.Burst(start=reset_first + 4 * channel.CLOCK, offset=-channel.OFFSET, with_runs=False,
+                           state=args.state)
     reset_second = edges[int((second.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
     large = channel.OFFSET + CHAIN_OFFSET_3SIGMA
     third = channel.Burst(start=reset_second + 4 * channel.CLOCK, offset=+large, with_runs=False,
@@ -71,7 +72,15 @@ results = {}
 windows = [channel.WINDOW, channel.WINDOW, SHORT_WINDOW, SHORT_WINDOW]
 for name, burst, window in zip(names, bursts, windows):
     t_ref = measure.crossing(wave["x"], wave["start"], 0.5 * wave["start"].max(), "rise", after=burst.start - 1e-9)
-    result = channel.burst_figures(wave, dcmap, burst, t_ref, window)
+    try:
+        result = channel.burst_figures(wave, dcmap, burst, t_ref, window)
+    except measure.MeasurementError as error:
+        if name not in ("offset", "restart"):
+            raise
+        # Count every payload bit as wrong where the output never slices, and keep the settling
+        result = channel.burst_figures(wave, dcmap, burst, t_ref, window, payload=False)
+        result["errors"] = int(round((burst.end - t_ref - 40e-9) / channel.BIT))
+        print(f"note: the {name} burst's payload could not be sliced ({error}), so all its bits count as errors")
     results[name] = result
     print(f"settle_{name}_ns = {result['settle'] * 1e9:.3f}")
     print(f"at_bw_{name}_mv = {result['at_bw'] * 1e3:.4f}")

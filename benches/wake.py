@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from semburst import channel, measure, spice  # noqa: E402
+from semburst import channel, spice  # noqa: E402
 
 folder, header, netlist, vcm_in = spice.corner_environment()
 
@@ -15,8 +15,10 @@ dcmap = channel.run_dc_map(header, netlist, folder)
 # Release pd with burst_start in the same cycle
 # The burst's PRBS7 window is stretched to 160 ns, because the wake-up criterion is
 # judged from pd falling and must see the whole settling inside PRBS7 data.
+# pd falls 75 ns after the supply ramp, so the wake starts from a settled power-down state. A
+# release soon after the ramp runs into la_bias's own start-up, which takes 83 ns at ss_cold.
 edges = channel.clock_edges(200)
-t_pd = edges[10] - channel.CLOCK / 2
+t_pd = edges[30] - channel.CLOCK / 2
 burst = channel.Burst(start=t_pd, offset=+channel.OFFSET, lead=0.0, window=200e-9, with_runs=False)
 t_end = t_pd + 165e-9
 print("wake bench: transient from power-down", flush=True)
@@ -26,13 +28,18 @@ spice.run(text, folder, "channel")
 wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
 
 # Judge from pd falling
-# The supply current is judged against its mean over the last 10 ns of the fast window, because
-# the fast cell's tail leaves the supply when bw_switch falls.
 result = channel.burst_figures(wave, dcmap, burst, t_pd, 160e-9)
-t_bw = measure.crossing(wave["x"], wave["bw"], 0.5 * wave["bw"].max(), "fall", after=result["t_clear"])
-supply_ns = channel.supply_settle(wave, t_pd, t_bw)
-print(f"clear_release_ns = {(result['t_clear'] - t_pd) * 1e9:.2f}")
-print(f"supply_ma = {channel.supply_current(wave, t_bw - 10e-9, t_bw) * 1e3:.3f}")
+
+# Judge the supply current over the wake count, against its mean in the last 10 ns before clear
+# falls, because the fast cell and the acquisition boost move it once the loop runs. The creep over
+# those 10 ns shows whether the macro is still coming up when clear falls.
+t_clear = result["t_clear"]
+supply_ns = channel.supply_settle(wave, t_pd, t_clear)
+last = channel.supply_current(wave, t_clear - 10e-9, t_clear)
+before = channel.supply_current(wave, t_clear - 20e-9, t_clear - 10e-9)
+print(f"clear_release_ns = {(t_clear - t_pd) * 1e9:.2f}")
+print(f"supply_ma = {last * 1e3:.3f}")
+print(f"supply_creep_pct = {100 * (last / before - 1):.3f}")
 print(f"supply_settle_ns = {supply_ns * 1e9:.2f}")
 print(f"final_mv = {result['final'] * 1e3:.4f}")
 print(f"wake_ns = {result['settle'] * 1e9:.3f}")

@@ -20,6 +20,10 @@ RAMP = 20e-9
 # Print step, and so the largest time step. A 20 ps run stopped with 'timestep too small' at a
 # PWL corner, while 40 ps ran; the PWL corners still force points at every edge.
 TSTEP = 40e-12
+
+# Relative tolerance of the channel transients. Against 1e-4 it moved vint by 0.1 mV at most (0.01 mV
+# at the input) in a 20 mV burst at tt, and the run took half the time.
+RELTOL = 1e-3
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -203,7 +207,7 @@ Cw_pd pd 0 20f
 
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 
-.option method=gear reltol=1e-4
+.option method=gear reltol={RELTOL}
 .save v(outp) v(outn) v(xdut.vintp) v(xdut.vintn) v(clear) v(bw_switch) v(start_mac) i(Vvcc)
 .control
 tran {tstep:.3e} {t_end:.6e} uic
@@ -320,8 +324,11 @@ def payload_figures(t, vout, burst, t_from):
     return errors, swing, lag
 
 
-def burst_figures(table, dcmap, burst, t_ref, settle_window, limit=1e-3):
-    """Settling, residual at the fall of bw_switch, identical-digit shift, errors and swing of one burst."""
+def burst_figures(table, dcmap, burst, t_ref, settle_window, limit=1e-3, payload=True):
+    """Settling, residual at the fall of bw_switch, identical-digit shift, errors and swing of one burst.
+
+    With payload off, errors and swing are left out (None), for a burst whose output never slices.
+    """
     t = table["x"]
     t_clear = measure.crossing(t, table["clear"], 0.5 * table["clear"].max(), "fall", after=t_ref - 2e-9)
     span = (t >= t_clear) & (t <= burst.end)
@@ -333,7 +340,9 @@ def burst_figures(table, dcmap, burst, t_ref, settle_window, limit=1e-3):
     at_bw = float(np.interp(t_bw, t_span, residual))
     shifts = [measure.run_shift(t_span, residual, burst.data_start + index * BIT, RUN_BITS * BIT)
               for index in burst.runs]
-    errors, swing, lag = payload_figures(t, table["vout"], burst, t_ref + 40e-9)
+    errors = swing = lag = None
+    if payload:
+        errors, swing, lag = payload_figures(t, table["vout"], burst, t_ref + 40e-9)
     return {"settle": settle, "at_bw": at_bw, "cid": max(shifts) if shifts else float("nan"),
             "errors": errors, "swing": swing, "lag": lag, "t_clear": t_clear,
             "final": float(residual[-1])}
@@ -353,7 +362,7 @@ Vclear clear 0 0
 Vbw bw_switch 0 0
 Vpd pd 0 0
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
-.option method=gear reltol=1e-4
+.option method=gear reltol={RELTOL}
 .save v(outp) v(outn)
 .control
 tran {tstep:.3e} {t_end:.6e} uic
@@ -381,10 +390,14 @@ def combine(results):
     """The worse burst's figures: latest settling, all errors, smallest swing, largest shift."""
     if not results:
         raise MeasurementError("no bursts to combine")
+    # Bursts without identical-digit runs carry no shift
+    shifts = [r["cid"] for r in results if np.isfinite(r["cid"])]
+    if not shifts:
+        raise MeasurementError("no burst had identical-digit runs")
     return {"settle": max(r["settle"] for r in results),
             "errors": sum(r["errors"] for r in results),
             "swing": min(r["swing"] for r in results),
-            "cid": max(r["cid"] for r in results),
+            "cid": max(shifts),
             "at_bw": measure.worst([r["at_bw"] for r in results])}
 
 

@@ -149,3 +149,22 @@ def test_prbs7_state_moves_the_bits():
     other = channel.Burst(start=10e-9, offset=0.02, state=0x01, with_runs=False)
     assert not np.array_equal(one.bits, other.bits)
     assert one.bits.size == other.bits.size
+
+
+def test_combine_takes_the_shift_from_bursts_with_runs_in_either_order():
+    with_runs = {"settle": 20e-9, "errors": 0, "swing": 0.5, "cid": 0.2e-3, "at_bw": 0.1e-3}
+    without = {"settle": 30e-9, "errors": 1, "swing": 0.4, "cid": float("nan"), "at_bw": -0.3e-3}
+    for order in ([with_runs, without], [without, with_runs]):
+        worst = channel.combine(order)
+        assert worst["cid"] == pytest.approx(0.2e-3)
+        assert worst["settle"] == pytest.approx(30e-9) and worst["errors"] == 1
+    with pytest.raises(MeasurementError):
+        channel.combine([without])
+
+
+def test_burst_figures_without_payload_keep_the_settling():
+    burst, table, dcmap = synthetic(0.02)
+    full = channel.burst_figures(table, dcmap, burst, 10e-9, channel.WINDOW)
+    bare = channel.burst_figures(table, dcmap, burst, 10e-9, channel.WINDOW, payload=False)
+    assert bare["settle"] == pytest.approx(full["settle"])
+    assert bare["errors"] is None and bare["swing"] is None

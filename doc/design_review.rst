@@ -105,8 +105,8 @@ Second review
      - The chain's own mismatch offset, about 12 mV at 3 sigma, adds to the burst's 20 mV, and no
        row settles a burst with it.
      - high
-     - Not built yet. The burst bench runs without mismatch.
-     - pending (burst with the worst offset)
+     - The burst bench runs a burst of 20 mV plus the chain's 3-sigma offset. See DR-14.
+     - row burst_large_offset
    * - 2
      - A burst_start held for more than one cycle restarted the sequence every cycle.
      - medium
@@ -129,3 +129,77 @@ Second review
      - medium
      - Both loops are broken and measured with their real loads.
      - rows cmfb_margin_fast, cmfb_margin_slow, cmfb_margin_clear and bandgap_margin
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-13
+     - Settling depends on the PRBS7 phase, and one phase was judged.
+     - high
+     - make sweep runs 16 start states and both signs at tt and at the worst corner of
+       burst_settling (now ss_hot), and the burst bench sends the worst state found.
+     - doc/sweeps.rst; burst_settling with the worst state
+   * - DR-14
+     - The chain's own offset was in no burst, and 32 mV did not settle at ss_cold.
+     - high
+     - The input pair and both gain stages are single-emitter units, four a side, which averages
+       the per-instance area spread. la_int_boost adds a dead-zone Gm behind its own low-pass that
+       slews vint while the output mean is large. The burst bench runs 20 mV plus the chain's
+       3-sigma offset. The row is met at tt and ff_hot and missed at ss_cold and ss_hot, so it
+       is pending.
+     - rows chain_offset (schematic configuration) and burst_large_offset, listed in
+       signoff/pending
+   * - DR-15
+     - A restart could not settle within 40 ns of its BURST_START.
+     - high
+     - A restart now clears for one cycle and gives a full fast window. The fast cell's bias is
+       still cut in payload, so it takes about 13 ns to turn on and the restart row is missed.
+     - tests/burst_seq_tb.sv (seq_bench); rows burst_restart and integrator_fast_on, listed in
+       signoff/pending
+   * - DR-16
+     - The burst row's first burst was a wake-up at ss_cold.
+     - medium
+     - The first burst starts 161 ns after pd falls, and the burst bench prints the supply current
+       before it (supply_ma). The wake bench prints the supply current's settling and creep over
+       the wake count. The chain's bias lines are not up within the 20-cycle wake count, so those
+       rows are pending.
+     - wake bench, rows supply_wake and supply_creep, listed in signoff/pending
+   * - DR-17
+     - Benches that read device internals break once the core is drawn.
+     - high
+     - la_int_gm has common-mode sense ports, joined to vint in the macro, so int_cmfb breaks the
+       loop outside the cell. The headroom rows are judged in the schematic configuration.
+     - the macro configuration with the layout keys in; signoff/schematic.toml
+   * - DR-18
+     - The model cannot match a last-exit settling time within 10 %.
+     - high
+     - The model is not built yet.
+     - model_agreement, listed in signoff/pending
+   * - DR-19
+     - CI grows past 30 minutes with the next stages.
+     - medium
+     - The large-offset and restart bursts run inside the burst transient. The channel
+       transients run at a relative tolerance of 1e-3, the extracted core's fingers are joined
+       into one device each, and the chain offset's samples run on the schematic.
+     - the CI time in the README
+   * - DR-20
+     - A crossed-drain layout fault may pass as a pin swap.
+     - medium
+     - The layout fault leaves out the via between la_input's injection resistor and its source
+       track, which changes the extracted topology.
+     - the faults check of signoff/core.toml
+   * - DR-21
+     - The kit's fixed npn13G2 cell has one emitter.
+     - medium
+     - Every HBT of la_input and la_gain is written in the schematic as the single-emitter
+       instances that the layout draws.
+     - lvs of la_input and la_gain; residual_offset and chain_offset after the change

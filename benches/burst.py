@@ -10,9 +10,9 @@ from semburst import channel, measure, spice  # noqa: E402
 # Worst PRBS7 start state of the recorded sweep (make sweep, doc/sweeps.rst)
 WORST_STATE = 0x7F
 
-# The chain's own offset, |mean| + 3 sigma of chain_offset at tt over 30 seeds, adds to the
-# TIA's offset in the last two bursts.
-CHAIN_OFFSET_3SIGMA = 24.1e-3
+# The chain's own offset, |mean| + 3 sigma of chain_offset at tt over 30 seeds on the schematic
+# (11.05 mV), adds to the TIA's offset in the last two bursts.
+CHAIN_OFFSET_3SIGMA = 11.05e-3
 
 # The bursts with the chain's offset are judged over a shorter PRBS7 window, which still holds
 # 200 payload bits after 40 ns, to keep the transient short.

@@ -28,7 +28,7 @@ Xre_n1 emit_n tail vss rppd w=1.25u l=0.9u b=0 ; 240 ohm, four make 60 ohm
 Xre_n2 emit_n tail vss rppd w=1.25u l=0.9u b=0 ; 240 ohm, four make 60 ohm
 Xre_n3 emit_n tail vss rppd w=1.25u l=0.9u b=0 ; 240 ohm, four make 60 ohm
 Xre_n4 emit_n tail vss rppd w=1.25u l=0.9u b=0 ; 240 ohm, four make 60 ohm
-Xpeak emit_p emit_n cap_cmim w=10u l=10u ; 150 fF puts a zero on the load pole
+Xpeak emit_p emit_n cap_cmim w=14u l=14u ; 290 fF puts a zero on the load pole with the drawn output wiring
 
 * loads, interdigitated
 Xrl_p1 vcc outp vss rppd w=1.5u l=2.17u b=0 ; 420 ohm, two make 210 ohm for a gain of 2.3

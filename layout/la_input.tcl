@@ -342,17 +342,17 @@ box [expr {$plate_edge - 2.5}] [expr {$cap_y - 0.8}] [expr {$plate_edge - 2.3}] 
 sg13g2::subconn_draw
 
 # Peaking cap across the emitters, top plate on emit_p
-set peak_x 94.0
+set peak_x 96.0
 set peak_y [expr {$q_y - 8.0}]
-place c_peak cap_cmim $peak_x $peak_y {w 10 l 10}
-hbus metal3 [expr {$q_y - 7.4}] $x_first 102.0
+place c_peak cap_cmim $peak_x $peak_y {w 14 l 14}
+hbus metal3 [expr {$q_y - 7.4}] $x_first 106.0
 hbus metal3 [expr {$q_y - 8.8}] $x_first 87.5
 via {via3 via4} 87.0 [expr {$q_y - 8.8}] 0.6 0.6
-rect metal5 86.6 [expr {$q_y - 9.3}] [expr {$peak_x - 5.0}] [expr {$q_y - 8.3}]
-via {via3 via4} 101.6 [expr {$q_y - 7.4}] 0.6 0.6
-rect metal5 100.9 [expr {$q_y - 8.2}] 102.3 [expr {$q_y - 6.6}]
-via via5 101.6 [expr {$q_y - 7.4}] 0.9 0.9
-rect metal6 [expr {$peak_x + 3.0}] [expr {$q_y - 8.6}] 102.7 [expr {$q_y - 6.2}]
+rect metal5 86.6 [expr {$q_y - 9.3}] [expr {$peak_x - 7.0}] [expr {$q_y - 8.3}]
+via {via3 via4} 105.6 [expr {$q_y - 7.4}] 0.6 0.6
+rect metal5 104.9 [expr {$q_y - 8.2}] 106.3 [expr {$q_y - 6.6}]
+via via5 105.6 [expr {$q_y - 7.4}] 0.9 0.9
+rect metal6 [expr {$peak_x + 5.0}] [expr {$q_y - 8.6}] 106.7 [expr {$q_y - 6.2}]
 
 puts "la_input: writing GDS"
 select top cell

@@ -19,12 +19,14 @@ def number(text):
 
 
 def merge(text):
-    """The netlist with parallel MOS fingers of one size joined into one device with ng fingers.
+    """The netlist with parallel MOS fingers of one size joined into one finger with a multiplier.
 
     Magic gives a device a finger, so a 240-finger tail is 240 PSP instances. Fingers that share
     gate, bulk, length and finger width, with drain and source on the same pair of nets in either
-    order, become one device. Junction areas and perimeters add up on the side they belong to.
-    Every other line is kept as it is.
+    order, become one finger with m copies, which PSP evaluates once. The junction areas and
+    perimeters of each side are averaged over the copies, so their totals stay. Joining them as
+    one device with ng fingers instead moves the model (a 60-finger follower tail shows 131 fF at
+    its drain against 108 fF as 60 fingers), so m is used.
     """
     groups, order, kept = {}, [], []
     for line in text.splitlines():
@@ -34,6 +36,7 @@ def merge(text):
             params = dict(word.split("=", 1) for word in words[6:])
             if "w" not in params or "l" not in params:
                 raise MeasurementError(f"{name} has no w or l")
+            number(params["w"]), number(params["l"])
             if params.get("m", "1") not in ("1", "1.0"):
                 raise MeasurementError(f"{name} has a multiplier, which the merge does not handle")
             first, second = sorted((drain, source))
@@ -60,10 +63,10 @@ def merge(text):
             model, gate, bulk, first, second, length, width = item
             group = groups[item]
             count = group["count"]
-            total = number(width) * count
             extra = " ".join(f"{k}={v}" for k, v in group["extra"].items())
-            lines.append(f"Xmerged{index} {first} {gate} {second} {bulk} {model} w={total:.6g} l={length} ng={count}"
-                         f" ad={group['a1']:.6g} as={group['a2']:.6g} pd={group['p1']:.6g} ps={group['p2']:.6g}"
+            lines.append(f"Xmerged{index} {first} {gate} {second} {bulk} {model} w={width} l={length} ng=1 m={count}"
+                         f" ad={group['a1'] / count:.6g} as={group['a2'] / count:.6g}"
+                         f" pd={group['p1'] / count:.6g} ps={group['p2'] / count:.6g}"
                          + (f" {extra}" if extra else ""))
         else:
             lines.append(item)

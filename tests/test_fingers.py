@@ -21,15 +21,16 @@ def test_fingers_in_either_order_become_one_device():
     assert len(mos) == 2
     first = mos[0].split()
     assert first[1:5] == ["tail", "gate", "vss", "vss"]
-    assert "w=1e-05" in first and "ng=2" in first and "l=1u" in first
-    # tail side areas add up from both fingers' tail terminals
-    assert "ad=1.9e-12" in first and "as=1e-12" in first
+    assert "w=5u" in first and "m=2" in first and "ng=1" in first and "l=1u" in first
+    # each copy carries the mean of the tail side's areas and of the other side's
+    assert "ad=9.5e-13" in first and "as=5e-13" in first
+    assert "pd=5.38e-06" in first and "ps=2e-06" in first
     assert "pre_layout=0" in first
 
 
 def test_other_lengths_and_devices_are_kept():
     merged = fingers.merge(NETLIST)
-    assert "l=2u ng=1" in merged
+    assert "l=2u ng=1 m=1" in merged
     assert "X3 a b vss rppd l=1.86u w=2.5u" in merged
     assert "C0 tail vss 1.5f" in merged
     assert merged.index(".subckt") < merged.index("Xmerged") < merged.index(".ends")

@@ -125,6 +125,50 @@ Fast cell restart
   In payload mode the off fast pair pulled its fold nodes to 0.2 V, and on a restart vint fell by
   0.9 V at ss_cold. The source followers hold the pair sources up.
 
+Chain offset
+  The open chain's own offset was 7.44 mV sigma and 24.05 mV at |mean| + 3 sigma (chain_offset,
+  tt, 30 seeds, schematic), most of it the kit's per-instance HBT area spread. The input pair and
+  both gain stages now use four single-emitter units a side, each with its own emitter resistor in
+  the gain stages, which gives 3.68 mV sigma and 11.05 mV at |mean| + 3 sigma (same bench).
+
+Large offsets at ss_cold and ss_hot
+  A burst of 20 mV plus 24.1 mV (the chain's 3-sigma offset before the split) settled in 38.2 ns
+  at tt and ff_hot, 41.7 ns at ss_cold, and not within its 60 ns window at ss_hot (burst,
+  extracted core before the peaking cap was retuned). The boost is weakest at ss_hot (101 uA,
+  int_boost), where its threshold is also highest. The burst now carries the chain's offset after
+  the split, 11.05 mV.
+
+Restart from the opposite offset
+  A restart from +44.1 mV to -44.1 mV left 2.5 mV when bw_switch fell at tt and did not settle
+  within 60 ns (burst, tt, extracted). One cycle of clear leaves about a fifth of the old
+  correction on C_I, and the fast cell, whose bias is cut in payload, takes 13 ns to turn on
+  (int_start). Keeping the fast cell's bias alive in payload, with its tail current steered away,
+  is not built yet.
+
+Null shift between the Gm cells
+  The row mode_shift holds the 3-sigma shift of the null between preamble and payload at 0.1 mV.
+  Three attempts are recorded, all on offset_dc at tt over 30 seeds:
+
+  1. Both cells with the same pair geometry as separate instances (DR-8).
+  2. The slow cell's cascodes at 20u/2u instead of 5u/0.5u, which cut its own offset (see
+     Payload offset of the slow cell). With the first two steps the shift was 0.137 mV
+     (schematic). Their separate effects were not measured.
+  3. Both pairs split into four common-centroid quarters a side, as drawn: 0.165 mV (extracted
+     core). The split changes nothing in the fold and sink devices, whose current mismatch over
+     the slow cell's 6 uS probably sets most of the payload null.
+
+  The best figure is 0.137 mV. Larger, more strongly degenerated slow folds and sinks are the
+  next step, and need la_int_gm redrawn.
+
+Supply not up within the wake count
+  At clear release, 73 ns after pd falls, the macro draws 16.7 mA of about 24 mA at ss_cold and
+  its current still rises 44 % in 10 ns (wake, extracted). The chain's tail gate lines charge
+  from 50 uA references through reference diodes of about 3 kohm. A trial with four times the
+  reference current on the gain stages' lines settled the supply within 1 % in 96 ns instead of
+  134 ns (scratch deck of the macro with bench control pins, ss_cold, schematic), which is still
+  past the 64 ns wake count. The wake-up row is met at every corner all the same, because the loop
+  acquires while the bias settles.
+
 Acquisition boost overshoot
   The first acquisition boost pushed 3.5 times its excess current into vint, about 280 uA at tt.
   It turned off about 3 ns after the filtered output mean fell below its threshold, and a 20 mV
@@ -153,6 +197,19 @@ Extracted transients five times slower
   operating point took 21.9 s against 4.2 s on the schematic (offset_dc, tt). make extracted now
   joins each device's fingers (python -m semburst.fingers), and signoff matches that netlist to the
   schematic and to Magic's capacitance. The same operating point takes 8.1 s.
+
+Joined fingers changed the drain capacitance
+  The first join wrote each device as one PSP instance with ng fingers. The chain bandwidth with
+  the extracted gain stages fell from 7.58 GHz (Magic's netlist) to 6.59 GHz (ac, tt), because
+  PSP models a 60-finger follower tail with 131 fF at its drain at 1 GHz against 108 fF for 60
+  single fingers. The join now writes one finger with a multiplier, which gives 7.58 GHz exactly.
+
+Chain bandwidth after extraction
+  With the core extracted the chain reached 4.95 GHz at ss_hot against 8.06 GHz on the schematic
+  (ac). la_input alone cost the most, through 13 fF between its outp and outn buses, which the
+  stage's gain multiplies. Its emitter peaking cap was tuned for the schematic's wire estimates.
+  At 290 fF (14 x 14 um) it gives 8.74 GHz at ss_hot and 9.93 GHz at tt, extracted, with no peak
+  above the midband gain (ac).
 
 Gain stage bandwidth after extraction
   The extracted la_gain stage reached 16.3 GHz at ss_hot against 23.5 GHz on its schematic

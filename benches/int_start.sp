@@ -5,10 +5,10 @@ Offset integrator start-up and power-down
 .param r_pull=1e12
 .param bw_before=1
 .param bw_rise=20n
-.param bw_fall=55.2n
+.param bw_fall=52.0n
 .param clr_before=1
 .param clr_rise=20n
-.param clr_fall=26.4n
+.param clr_fall=23.2n
 
 * Supplies, ramped from zero for the cold start
 vcc vcc 0 pwl(0 {(1-cold)*vdd} 20n {vdd})
@@ -17,7 +17,7 @@ vcc vcc 0 pwl(0 {(1-cold)*vdd} 20n {vdd})
 ibias vcc ib_gm pwl(0 {ib_before} {ib_start} {ib_before} {ib_start+20n} 50u)
 rpull ib_gm 0 {r_pull}
 
-* Mode and clear logic at vcc level, restart of 2 clear cycles and 9 fast cycles
+* Mode and clear logic at vcc level, restart of 1 clear cycle and 9 fast cycles
 vbw_level bw_level 0 pwl(0 {bw_before} {bw_rise} {bw_before} {bw_rise+0.1n} 1 {bw_fall} 1 {bw_fall+0.1n} {bw_before})
 vclr_level clr_level 0 pwl(0 {clr_before} {clr_rise} {clr_before} {clr_rise+0.1n} 1 {clr_fall} 1 {clr_fall+0.1n} {clr_before})
 ebw bw_drive 0 vol={v(vcc)*v(bw_level)}

@@ -5,9 +5,12 @@ receiver of a PON optical line terminal, on IHP SG13G2. A feedback offset integr
 output of the whole chain and injects a cancelling current at the input stage, so a new burst's
 offset of up to 20 mV is removed within 40 ns. Its loop bandwidth is high during the preamble
 (bw_switch high) and about sixty times lower during the payload, so that identical digits barely
-move the decision threshold. The macro powers down between bursts and wakes on its pd pin. A small
-synthesisable sequencer on the 1.2 V supply releases the integrator at BURST_START and times the
-fast window.
+move the decision threshold. While the output is limited by a large offset, an acquisition boost
+with its own low-pass adds slew, and it is silent near the null, so the small-signal loop is left
+alone. The macro powers down between bursts and wakes on its pd pin. A small synthesisable
+sequencer on the 1.2 V supply releases the integrator at BURST_START and times the fast window.
+The core (la_input, la_gain and la_int_gm) is drawn in Magic from the PDK's device generators and
+signed off extracted.
 
 ```
              vint_p/n (injection, k = 0.1 V/V, hv NMOS pair)
@@ -19,6 +22,7 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
       +-------------+   +---------+   +---------+   +-----------+
                                              sense through series rppd
    bw_switch --[la_ls]--> la_int_gm (slow cell + ramped fast cell) <---+
+                          la_int_boost (dead-zone Gm, own low-pass) <-+
    clear -----[la_ls]--> la_int_hold (C_I, clear switch) --> vint_p/n
    pd --------[la_ls]--> la_bias (bandgap, PTAT and constant references) --> every tail
    burst_seq (1.2 V, sg13g2_stdcell): clk, rst_n, pd, burst_start, burst_reset,
@@ -27,51 +31,73 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 
 ## Results
 
-Each figure is the worst over the corners that its row covers, from the whole sign-off run on the
-schematic (no layout is drawn yet). The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C),
-ss_hot (2.375 V, 85 C) and ff_hot (2.625 V, 85 C).
+RESULTS_TABLE
 
-| Figure | Limit | Result | Worst corner | Bench |
-|---|---|---|---|---|
-| Burst settling, worse of +20 mV and -20 mV | 40 ns max | 37.5 ns | ff_hot | burst |
-| Payload bit errors, sequencer in the transient | 0 | 0 | every corner | burst |
-| Wake-up from pd falling | 150 ns max | 106.9 ns | ss_cold | wake |
-| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.125 mV | tt | offset_dc |
-| Bandwidth, -3 dB | 6 GHz min | 7.16 GHz | ss_hot | ac |
-| Midband gain | 32 dB min | 36.0 dB | ss_hot | ac |
-| Output swing at bit centres | 400 mVpp min | 490 mVpp | ss_hot | burst |
-| Threshold shift over 128 identical digits | 1 mV max | 0.145 mV | ff_hot | burst |
-| Active power, macro vcc and vddl | 130 mW max | 69.4 mW | tt | power |
-| Power-down current | 10 uA max | 0.92 uA | ff_hot | power |
-| Offset loop margin, preamble / payload | 60 deg min | 63.2 / 88.4 deg | ff_hot | loop |
-| Bias start-up from a supply ramp | 1000 ns max | 83 ns | ss_cold | startup |
-| Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 218 uVrms | ss_hot | noise |
-| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 3.2 ps | ss_cold | jitter |
-| Sequencer setup / hold slack, 5 % derate | 0 ns min | 0.22 / 0.14 ns | slow / fast library | seq_flow |
-
-The figure below is the residual input-referred offset of both bursts at tt (burst bench,
-schematic), made by `make plots` from the burst run of the last `make test`.
+The figure below is the residual input-referred offset of every burst of the burst bench at tt,
+with the core extracted, made by `make plots` from the burst run of the last `make test`.
 
 ![Burst settling at tt](doc/burst_settling_tt.png)
 
-Open items are listed in `signoff/pending`. The model is not built yet, the null shift between the
-two Gm cells is 0.137 mV at 3 sigma against the plan's 0.1 mV (offset_dc, tt, 30 seeds), and the
-fast Gm cell turns on 12 to 14.5 ns after a restart against the plan's 10 ns (int_start).
+Open items are listed in `signoff/pending` with their reasons, and doc/failures.rst records the
+attempts made on each. The model, three of the four planted faults, the datasheet and the boost's
+layout are not built yet. The restart row is missed because the fast cell's bias is still cut in
+payload, the large-offset row is missed at the slow corners, the null shift between the Gm cells
+is 0.137 mV at best against 0.1 mV, and the chain's bias is not up within the 20-cycle wake count.
+
+## Layout
+
+The drawn core is la_input, la_gain (one drawing, placed twice) and la_int_gm. Each has one Magic
+Tcl script in layout/ that places the PDK's generated hv MOS, rppd and cap_cmim cells and the
+PDK's fixed single-emitter npn13G2 cell, and wires them on Metal1 to Metal3. The input pair, both
+gain stages' pairs and both Gm pairs are common-centroid rows with dummies, and their resistors
+are interleaved. Every HBT of more than one emitter is written in the schematic as the
+single-emitter instances that the layout draws, so each carries its own area mismatch as drawn.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| la_input | 157 x 80 | LAYOUT_AREA_INPUT |
+| la_gain | 178 x 65 | LAYOUT_AREA_GAIN |
+| la_int_gm | 259 x 212 | LAYOUT_AREA_GM |
+
+![la_input](doc/layout_la_input.png)
+![la_gain](doc/layout_la_gain.png)
+![la_int_gm](doc/layout_la_int_gm.png)
+
+`make layout` writes the GDS to build/layout/, and `make drc lvs pex` checks it through signoff.
+signoff/core.toml judges DRC (the PDK's KLayout deck), LVS (Magic and netgen) and one row for each
+block alone with its next stage as load. It also plants a layout slip, a via left out of la_input,
+which LVS must catch. Every row of signoff/semburst.toml simulates the extracted core. Magic's
+netlist has one MOS instance a finger, so `make extracted` joins the fingers of each device into
+one finger with a multiplier, which signoff matches to the schematic and to Magic's capacitance.
+The rows that read device internals (headroom) and the chain offset's 30 samples are judged on
+the schematic in signoff/schematic.toml.
 
 ## Set-up
 
 You need the machine's `signoff` command (see below), ngspice 45 with its XSPICE code models and
-the Icarus bridge, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with
-numpy, scipy, matplotlib and pytest.
+the Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python module (named by
+`PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib
+and pytest. `.ci/run` installs the Python packages, and KLayout's module where it is missing.
 
 Run the whole channel on transistors at one corner:
 
     make sim CORNER=tt
 
-Run what CI runs (unit tests, the sequencer bench and reset test, then `signoff run` on every
-configuration in signoff/):
+Run what CI runs (unit tests, the layout and its extraction, then `signoff run` on every
+configuration in signoff/, which includes the sequencer bench, reset test and flow):
 
     make test
+
+CI_TIME
+
+Longer runs are make targets whose results go into doc/ with the command that made them:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make sweep` | the burst at 16 PRBS7 start states and both signs, at tt and ss_hot | doc/sweeps.rst |
+| `make crossings` | every block bench at the crossed corners of process, supply, temperature and passives | doc/crossings.md |
+| `make noise-contributors` | each device's integrated output noise at tt | doc/noise_contributors.rst |
+| `make mc` | offset_dc over 300 seeds | the terminal |
 
 `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -112,8 +138,8 @@ While rst_n is low or pd is high, clear and bw_switch are high. After pd is seen
 high for wake_count cycles. A burst_start that arrives during this time is remembered, and clear
 falls at the first edge at which the wake count has expired and a start is pending. bw_switch
 stays high for fast_count cycles after that. burst_reset raises both outputs at the next edge. A
-burst_start during a burst, or in the same cycle as burst_reset, restarts the sequence with two
-cycles of clear. Note that pd passes a synchroniser, so the wake count starts two cycles after pd
+burst_start during a burst, or in the same cycle as burst_reset, restarts the sequence with one
+cycle of clear and a full fast window. Note that pd passes a synchroniser, so the wake count starts two cycles after pd
 falls, and a start that arrives in the last three cycles before pd is seen low is kept.
 
 ## Repository
@@ -121,13 +147,14 @@ falls, and a start that arrives in the last three cycles before pd is seen low i
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the macro semburst.spice that wires them |
+| layout/ | one Magic script for each drawn block, the EXTBlock step and the layout views |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, and the Python command benches burst, wake and jitter |
-| semburst/ | measurement code used by the command benches |
-| tests/ | pytest tests of the measurements, the sequencer bench and reset test |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design failures met, and the settling plot |
+| benches/ | ngspice decks, the Python command benches burst, wake and jitter, and the sweep |
+| semburst/ | measurement code used by the command benches, the finger join and the plots |
+| tests/ | pytest tests of the measurements, the sequencer bench and reset test, cases and faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures met, the sweeps and the plots |
 | flow/ | the sequencer's OpenROAD flow script, constraints and slack report |
 
-What is not built yet (layout, model, the sequencer's flow, planted faults, datasheet) is listed
-in `signoff/pending`, and the make targets for it stop with an error.
+The model, the datasheet and three of the four planted faults are not built yet. They are listed
+in `signoff/pending`, and `make model` and `make datasheet` stop with an error.

@@ -115,3 +115,42 @@ and 0x76, and the negative burst of 0x09, were not run.
      - pos
      - 24.78
      - +0.181
+
+Crossed corners
+---------------
+
+Each block bench ran once at the crossings that the specification's ranges allow, on the
+schematic: ss at 2.625 V and -40 C (ss_hv_cold), ff at 2.375 V at 85 C (ff_lv_hot) and at -40 C
+(ff_lv_cold), ss transistors with best-case passives at 2.375 V and -40 C (ss_bcs_cold), and ff
+transistors with worst-case passives at 2.625 V and 85 C (ff_wcs_hot). The benches were ls,
+startup, bias_loop, int_gm, int_cmfb, int_tau, int_start, int_boost, headroom, offset_dc (no
+mismatch), ac, loop and power. doc/crossings.md holds the whole table. 27 rows are met at every
+crossing. These miss, and are listed here rather than kept as rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Reason
+   * - gm_linearity (30 % at most)
+     - 38.4 %
+     - ff_lv_cold; 36.8 % at ss_bcs_cold
+     - The fast cell's tail is set for 0.3 V of sense swing at the locked corners. At 2.375 V and
+       -40 C its pair loses headroom at the swing's ends. The loop still acquires, because the
+       limited output is never that far from the common mode for long, but the cell compresses.
+   * - fast_cell_ramp (5 to 12 ns)
+     - 4.93 ns
+     - ss_bcs_cold
+     - The ramp is an rppd and cmim RC, so best-case passives make it fast.
+   * - integrator_fast_on (10 ns at most)
+     - 13.8 ns
+     - ss_hv_cold
+     - The same cause as at the locked corners, listed in signoff/pending.
+   * - active_power, power_down_current
+     - no value
+     - ss_hv_cold, ff_lv_cold, ss_bcs_cold
+     - The power deck stopped at 1.7 ns with 'timestep too small' in the input pair at the three
+       cold crossings. Its TIA source holds the input common mode while the supplies ramp, which
+       the channel decks no longer do (see doc/failures.rst). It is a bench fault, not mended yet.

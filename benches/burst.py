@@ -7,8 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semburst import channel, measure, spice  # noqa: E402
 
-# Worst PRBS7 start state of the recorded sweep (make sweep, doc/sweeps.rst)
-WORST_STATE = 0x7F
+# Worst PRBS7 start state of the recorded sweep at ss_hot, the worst corner of burst_settling
+# (make sweep, doc/sweeps.rst): 0x0f, positive burst, 34.15 ns
+WORST_STATE = 0x0F
 
 # The chain's own offset, |mean| + 3 sigma of chain_offset at tt over 30 seeds on the schematic
 # (11.05 mV), adds to the TIA's offset in the last two bursts.
@@ -34,10 +35,11 @@ print("burst bench: closed-loop DC map", flush=True)
 dcmap = channel.run_dc_map(header, netlist, folder)
 
 # Schedule the bursts
-# The first burst starts 161 ns after pd falls, when the macro's supply current has settled
-# (wake bench), so that the burst rows measure bursts and not the wake-up.
-edges = channel.clock_edges(700)
-first_start = edges[60] - channel.CLOCK / 2
+# The first burst starts 238 ns after pd falls, when the macro's supply current has settled, so
+# that the burst rows measure bursts and not the wake-up. At 161 ns it still rose by 6 % in 10 ns
+# at ss_cold (burst, extracted), and supply_creep_pct shows it.
+edges = channel.clock_edges(800)
+first_start = edges[84] - channel.CLOCK / 2
 pd_events = [(30e-9, 0)]
 if args.single:
     sign = 1 if args.single == "pos" else -1
@@ -87,7 +89,10 @@ for name, burst, window in zip(names, bursts, windows):
     print(f"errors_{name} = {result['errors']}")
     print(f"final_{name}_mv = {result['final'] * 1e3:.4f}")
 print(f"chain_gain_vv = {dcmap.gain:.2f}")
-print(f"supply_ma = {channel.supply_current(wave, first_start - 20e-9, first_start) * 1e3:.3f}")
+before = channel.supply_current(wave, first_start - 10e-9, first_start)
+earlier = channel.supply_current(wave, first_start - 20e-9, first_start - 10e-9)
+print(f"supply_ma = {before * 1e3:.3f}")
+print(f"supply_creep_pct = {100 * (before / earlier - 1):.3f}")
 if args.single:
     sys.exit(0)
 

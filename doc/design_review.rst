@@ -168,11 +168,12 @@ Review of the first cut
    * - DR-16
      - The burst row's first burst was a wake-up at ss_cold.
      - medium
-     - The first burst starts 161 ns after pd falls, and the burst bench prints the supply current
-       before it (supply_ma). The wake bench prints the supply current's settling and creep over
+     - The first burst starts 238 ns after pd falls, and the burst bench prints the supply current
+       before it and its creep (row burst_after_wake). The wake bench prints the supply current's settling and creep over
        the wake count. The chain's bias lines are not up within the 20-cycle wake count, so those
        rows are pending.
-     - wake bench, rows supply_wake and supply_creep, listed in signoff/pending
+     - burst bench, row burst_after_wake; wake bench, rows supply_wake and supply_creep, listed
+       in signoff/pending
    * - DR-17
      - Benches that read device internals break once the core is drawn.
      - high

@@ -223,7 +223,7 @@ Whole channel and benches
 Burst bench past its time-out
   With the large-offset burst and the restart added, the burst transient ran over 860 ns and was
   stopped by the bench's 25-minute limit while the machine ran twice as many jobs as cores (burst,
-  tt, schematic). The first burst now starts 161 ns after pd falls, the bursts follow each other
+  tt, schematic). The first burst now starts 238 ns after pd falls, the bursts follow each other
   after four cycles, the large-offset bursts are judged over 60 ns, and ngspice gets 38 minutes.
 
 Sequencer counted two edges per clock

@@ -154,3 +154,181 @@ crossing. These miss, and are listed here rather than kept as rows:
      - The power deck stopped at 1.7 ns with 'timestep too small' in the input pair at the three
        cold crossings. Its TIA source holds the input common mode while the supplies ramp, which
        the channel decks no longer do (see doc/failures.rst). It is a bench fault, not mended yet.
+
+20 mV bursts over PRBS7 start states (extracted core where drawn)
+------------------------------------------------------------
+
+Made by ``python3 benches/sweep.py --corners ss_hot --jobs 8 --record doc/sweeps.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State
+     - Sign
+     - settle_ns
+     - at_bw_mv
+   * - ss_hot
+     - 0x01
+     - neg
+     - 19.03
+     - +0.590
+   * - ss_hot
+     - 0x01
+     - pos
+     - 24.03
+     - -0.313
+   * - ss_hot
+     - 0x03
+     - neg
+     - 18.18
+     - +0.382
+   * - ss_hot
+     - 0x03
+     - pos
+     - 23.27
+     - -0.513
+   * - ss_hot
+     - 0x05
+     - neg
+     - 12.07
+     - +0.316
+   * - ss_hot
+     - 0x05
+     - pos
+     - 22.68
+     - -0.573
+   * - ss_hot
+     - 0x07
+     - neg
+     - 12.31
+     - +0.124
+   * - ss_hot
+     - 0x07
+     - pos
+     - 31.16
+     - -0.771
+   * - ss_hot
+     - 0x09
+     - neg
+     - 12.27
+     - +0.399
+   * - ss_hot
+     - 0x09
+     - pos
+     - 30.53
+     - -0.511
+   * - ss_hot
+     - 0x0f
+     - neg
+     - 12.10
+     - +0.214
+   * - ss_hot
+     - 0x0f
+     - pos
+     - 34.15
+     - -0.673
+   * - ss_hot
+     - 0x11
+     - neg
+     - 12.19
+     - +0.078
+   * - ss_hot
+     - 0x11
+     - pos
+     - 33.73
+     - -0.815
+   * - ss_hot
+     - 0x1a
+     - neg
+     - 12.75
+     - +0.678
+   * - ss_hot
+     - 0x1a
+     - pos
+     - 27.89
+     - -0.228
+   * - ss_hot
+     - 0x1b
+     - neg
+     - 12.49
+     - +0.558
+   * - ss_hot
+     - 0x1b
+     - pos
+     - 29.89
+     - -0.358
+   * - ss_hot
+     - 0x2d
+     - neg
+     - 12.67
+     - +0.647
+   * - ss_hot
+     - 0x2d
+     - pos
+     - 29.24
+     - -0.267
+   * - ss_hot
+     - 0x2e
+     - neg
+     - 12.66
+     - +0.493
+   * - ss_hot
+     - 0x2e
+     - pos
+     - 27.22
+     - -0.414
+   * - ss_hot
+     - 0x33
+     - neg
+     - 12.30
+     - +0.070
+   * - ss_hot
+     - 0x33
+     - pos
+     - 33.16
+     - -0.820
+   * - ss_hot
+     - 0x54
+     - neg
+     - 12.49
+     - -0.158
+   * - ss_hot
+     - 0x54
+     - pos
+     - 32.51
+     - -1.043
+   * - ss_hot
+     - 0x76
+     - neg
+     - 12.71
+     - +0.700
+   * - ss_hot
+     - 0x76
+     - pos
+     - 28.57
+     - -0.211
+   * - ss_hot
+     - 0x7d
+     - neg
+     - 12.46
+     - -0.144
+   * - ss_hot
+     - 0x7d
+     - pos
+     - 31.83
+     - -1.031
+   * - ss_hot
+     - 0x7f
+     - neg
+     - 19.08
+     - +0.679
+   * - ss_hot
+     - 0x7f
+     - pos
+     - 24.83
+     - -0.229
+
+Worst at ss_hot: state 0x0f, pos, 34.15 ns. The burst bench sends this state. In these runs the
+burst started 161 ns after pd falls, before the bench's first-burst delay was lengthened to 238 ns
+because the supply current was still rising.

@@ -66,9 +66,12 @@ plots:
 # Drawn core from its Magic scripts
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl circuits/%.spice
+# Keep Magic's log, and show the script's own progress lines
+build/layout/%.gds: layout/%.tcl circuits/%.spice layout/extblock.py
 	mkdir -p build/layout
-	$(MAGIC) $< </dev/null
+	rm -f $@
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -40 build/layout/$*.log; exit 1; }
+	grep -E '^la_[a-z_]+:' build/layout/$*.log
 	test -s $@
 
 layout-views: layout

@@ -15,9 +15,10 @@ WORST_STATE = 0x0F
 # (11.05 mV), adds to the TIA's offset in the last two bursts.
 CHAIN_OFFSET_3SIGMA = 11.05e-3
 
-# The bursts with the chain's offset are judged over a shorter PRBS7 window, which still holds
-# 200 payload bits after 40 ns, to keep the transient short.
-SHORT_WINDOW = 60e-9
+# The 20 mV bursts are judged over 80 ns of PRBS7, and the bursts with the chain's offset over
+# 50 ns, which still holds 100 payload bits after 40 ns, to keep the transient short.
+WINDOW = 80e-9
+SHORT_WINDOW = 50e-9
 
 parser = argparse.ArgumentParser(description="bursts of both signs through the whole channel")
 parser.add_argument("--state", type=lambda text: int(text, 0), default=WORST_STATE,
@@ -48,10 +49,10 @@ if args.single:
     names = [args.single]
     resets = []
 else:
-    first = channel.Burst(start=first_start, offset=+channel.OFFSET, state=args.state)
+    first = channel.Burst(start=first_start, offset=+channel.OFFSET, window=WINDOW, state=args.state)
     reset_first = edges[int((first.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
     second = channel.Burst(start=reset_first + 4 * channel.CLOCK, offset=-channel.OFFSET, with_runs=False,
-                           state=args.state)
+                           window=WINDOW, state=args.state)
     reset_second = edges[int((second.end + 5e-9 - 1e-9) / channel.CLOCK)] - channel.CLOCK / 2
     large = channel.OFFSET + CHAIN_OFFSET_3SIGMA
     third = channel.Burst(start=reset_second + 4 * channel.CLOCK, offset=+large, with_runs=False,
@@ -71,7 +72,7 @@ wave = spice.read_table(folder / "channel.txt", channel.CHANNEL_COLUMNS)
 
 # Judge every burst from its own BURST_START
 results = {}
-windows = [channel.WINDOW, channel.WINDOW, SHORT_WINDOW, SHORT_WINDOW]
+windows = [channel.WINDOW] if args.single else [WINDOW, WINDOW, SHORT_WINDOW, SHORT_WINDOW]
 for name, burst, window in zip(names, bursts, windows):
     t_ref = measure.crossing(wave["x"], wave["start"], 0.5 * wave["start"].max(), "rise", after=burst.start - 1e-9)
     try:
@@ -89,8 +90,10 @@ for name, burst, window in zip(names, bursts, windows):
     print(f"errors_{name} = {result['errors']}")
     print(f"final_{name}_mv = {result['final'] * 1e3:.4f}")
 print(f"chain_gain_vv = {dcmap.gain:.2f}")
-before = channel.supply_current(wave, first_start - 10e-9, first_start)
-earlier = channel.supply_current(wave, first_start - 20e-9, first_start - 10e-9)
+# Judge the supply before the first burst's data arrives, because the boost then draws current
+quiet = bursts[0].data_start - 1e-9
+before = channel.supply_current(wave, quiet - 10e-9, quiet)
+earlier = channel.supply_current(wave, quiet - 20e-9, quiet - 10e-9)
 print(f"supply_ma = {before * 1e3:.3f}")
 print(f"supply_creep_pct = {100 * (before / earlier - 1):.3f}")
 if args.single:

@@ -23,7 +23,7 @@ rsensep sense_drive_p senp 25
 rsensen sense_drive_n senn 25
 
 * Boost cell with vint held at its common mode
-xdut senp senn vintp vintn bw ib_boost vcc 0 la_int_boost
+xdut senp senn vintp vintn bw vcc ib_boost vcc 0 la_int_boost
 vint_diff int_diff 0 0
 eforcep force_p 0 vol={vint_cm + v(int_diff)/2}
 eforcen force_n 0 vol={vint_cm - v(int_diff)/2}

@@ -9,9 +9,11 @@ Vbw bw_switch 0 0
 Vpd pd 0 PWL(0 0 140n 0 140.05n {vddl})
 
 * TIA model: 1010 data, 10 mVpp, 30 ps edges
-Vdata drive 0 PULSE(-5m 5m 0.5n 30p 30p 70p 200p)
-Btia_p tia_p 0 V={vcm_in}+v(drive)
-Btia_n tia_n 0 V={vcm_in}-v(drive)
+* The common mode ramps with the supplies, as the TIA's own output would, because a held 1.7 V
+* forward-biases the input pair's collectors while vcc is still low.
+Vdata drive 0 PULSE(-5m 5m 25n 30p 30p 70p 200p)
+Btia_p tia_p 0 V={vcm_in}*min(time/20n, 1)+v(drive)
+Btia_n tia_n 0 V={vcm_in}*min(time/20n, 1)-v(drive)
 Rtia_p tia_p inp 50
 Rtia_n tia_n inn 50
 
@@ -22,7 +24,7 @@ Cload_n outn 0 20f
 
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save i(Vvcc) i(Vvddl) v(vcc) v(vddl)
 .control
 * Start from zero state, because the operating point of the whole macro needs a transient

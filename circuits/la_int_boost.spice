@@ -1,17 +1,20 @@
 * Offset loop acquisition boost
-.subckt la_int_boost senp senn vintp vintn bw ib_boost vcc vss
+.subckt la_int_boost senp senn vintp vintn bw pdb ib_boost vcc vss
 
 * Sense low-pass and divider
 * The divider takes the output common mode down to 0.85 of its level, which keeps the pair drains
 * out of triode at ff_hot and the tail in saturation at ss_cold. Its resistors are wide, because
-* their mismatch turns the common mode into a differential error.
+* their mismatch turns the common mode into a differential error. Its string is switched off in
+* power-down, where it drew 88 uA from each output.
 xrtop_p senp sense_p vss rppd w=1u l=16.5u b=0 ; 4.3k, 3.65k with the bottom string
 xrbottom_p_1 sense_p bottom_p vss rppd w=0.5u l=23u b=0 ; 24k in two, 78 uA from the output
-xrbottom_p_2 bottom_p vss vss rppd w=0.5u l=23u b=0
+xrbottom_p_2 bottom_p divider_p vss rppd w=0.5u l=23u b=0
+xmdivider_p divider_p pdb vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ; opens the divider in power-down, about 0.1k on
 xcsense_p sense_p vss cap_cmim w=16u l=16u ; 0.38 pF, with the pair gates a pole near 90 MHz
 xrtop_n senn sense_n vss rppd w=1u l=16.5u b=0
 xrbottom_n_1 sense_n bottom_n vss rppd w=0.5u l=23u b=0
-xrbottom_n_2 bottom_n vss vss rppd w=0.5u l=23u b=0
+xrbottom_n_2 bottom_n divider_n vss rppd w=0.5u l=23u b=0
+xmdivider_n divider_n pdb vss vss sg13_hv_nmos w=10u l=0.5u ng=2
 xcsense_n sense_n vss cap_cmim w=16u l=16u
 
 * Reference diode

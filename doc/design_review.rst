@@ -28,7 +28,8 @@ First review
    * - DR-2
      - settle_ns counted the identical-digit runs, so it read the end of a run.
      - high
-     - settle_ns is judged inside a PRBS7-only window of 120 ns, and the runs follow it.
+     - settle_ns is judged inside a PRBS7-only window (80 ns in the burst bench), and the runs
+       follow it.
        cid_shift_mv is taken from the residual at the start of each run.
      - burst bench structure, tests/test_measure.py (late excursion outside the window)
    * - DR-3

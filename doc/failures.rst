@@ -176,6 +176,16 @@ Acquisition boost overshoot
   control edges). At about twice the excess (170 uA at tt, int_boost) the overshoot is 2.3 mV and
   the burst still settles in 25 ns on that deck.
 
+Boost divider in power-down
+  The boost's sense divider ran from each macro output to vss, and in power-down the outputs sit
+  at vcc, so the macro drew 180 uA at tt and 207 uA at ff_hot with pd asserted (power,
+  extracted). An NMOS switch driven by the level-shifted pd now opens each divider string.
+
+Power deck at power-up
+  With the core extracted the power deck stopped at 0.9 ns with 'timestep too small' in the input
+  pair (power, tt), as the channel decks once did. Its TIA common mode now ramps with the
+  supplies, and its data starts after the ramp.
+
 Preamble margin without the wire-load estimates
   With the Cw_ estimates gone from the split blocks, the preamble loop margin fell to 59.6 degrees
   at ff_hot (loop, schematic). The sense low-pass now sits near 400 MHz (0.35 kohm), which gives
@@ -224,7 +234,8 @@ Burst bench past its time-out
   With the large-offset burst and the restart added, the burst transient ran over 860 ns and was
   stopped by the bench's 25-minute limit while the machine ran twice as many jobs as cores (burst,
   tt, schematic). The first burst now starts 238 ns after pd falls, the bursts follow each other
-  after four cycles, the large-offset bursts are judged over 60 ns, and ngspice gets 38 minutes.
+  after four cycles, the 20 mV bursts are judged over 80 ns and the large-offset bursts over 50 ns, and ngspice
+  gets 38 minutes.
 
 Sequencer counted two edges per clock
   In the first burst run (burst, tt) bw_switch stayed high for 4 cycles with fast_count at 9. The

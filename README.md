@@ -31,7 +31,44 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 
 ## Results
 
-RESULTS_TABLE
+Each figure is the worst over the corners that its row covers, from the whole sign-off run of
+commit 7ee1095 in CI's form (`bash .ci/run` in a clean clone), with la_input, la_gain and
+la_int_gm extracted. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot
+(2.375 V, 85 C) and ff_hot (2.625 V, 85 C). The active power comes from a later run of the power
+bench alone at tt and ff_hot, after its deck was mended. In that run the boost's sense divider
+still drew current in power-down, and it has been switched off there since.
+
+| Figure | Limit | Result | Worst corner | Bench, source |
+|---|---|---|---|---|
+| Burst settling, worse of +20 mV and -20 mV | 40 ns max | 34.5 ns | ff_hot | burst, extracted |
+| Payload bit errors, sequencer in the transient | 0 | 0 | every corner | burst, extracted |
+| Wake-up from pd falling | 150 ns max | 107.6 ns | ss_cold | wake, extracted |
+| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.149 mV | tt | offset_dc, extracted |
+| Bandwidth, -3 dB | 6 GHz min | 8.74 GHz | ss_hot | ac, extracted |
+| Midband gain | 32 dB min | 36.2 dB | ss_hot | ac, extracted |
+| Output swing at bit centres | 400 mVpp min | 489 mVpp | ss_hot | burst, extracted |
+| Threshold shift over 128 identical digits | 1 mV max | 0.160 mV | ff_hot | burst, extracted |
+| Active power, macro vcc and vddl | 130 mW max | 68.3 mW | tt | power, extracted |
+| Power-down current | 10 uA max | 207 uA before the boost divider was switched, not yet rerun | ff_hot | power, extracted |
+| Offset loop margin, preamble / payload | 60 deg min | 64.3 / 89.1 deg | ff_hot | loop, extracted |
+| Bias start-up from a supply ramp | 1000 ns max | 86 ns | ss_cold | startup, schematic |
+| Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 198 uVrms | ss_hot | noise, extracted |
+| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 4.7 ps | ff_hot | jitter, extracted |
+| Sequencer setup / hold slack, 5 % derate | 0 ns min | 0.28 / 0.12 ns | slow / fast library | seq_flow |
+
+Rows of the project's own, from the same run:
+
+| Figure | Limit | Result | Worst corner | Bench, source |
+|---|---|---|---|---|
+| Burst of 20 mV plus the chain's 3-sigma offset (31.05 mV) | 40 ns max | 34.7 to 35.5 ns, none in the window at ss_hot | ss_hot | burst, extracted |
+| Restart of the opposite offset, no burst_reset | 40 ns max | 39.2 ns at ff_hot, 45.2 ns at tt, none in the window at ss_cold and ss_hot | ss_cold | burst, extracted |
+| Open chain offset, \|mean\| + 3 sigma, 30 seeds | 16 mV max | 11.05 mV | tt | chain_offset, schematic |
+| Null shift between the Gm cells, 3 sigma | 0.1 mV max | 0.164 mV | tt | offset_dc, extracted |
+| Supply current settled when clear falls | 64 ns max | not settled, 9.6 to 44 % creep in the last 10 ns | ss_cold | wake, extracted |
+
+The sign-off of the drawn core (signoff/core.toml) passes: DRC with no error, LVS matched, the
+three block rows met at every corner (la_input 2.24 V/V at ff_hot, la_gain 16.3 GHz at ss_hot,
+la_int_gm 413 uS at ss_hot), and the planted layout slip caught.
 
 The figure below is the residual input-referred offset of every burst of the burst bench at tt,
 with the core extracted, made by `make plots` from the burst run of the last `make test`.
@@ -55,9 +92,9 @@ single-emitter instances that the layout draws, so each carries its own area mis
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| la_input | 157 x 80 | LAYOUT_AREA_INPUT |
-| la_gain | 178 x 65 | LAYOUT_AREA_GAIN |
-| la_int_gm | 259 x 212 | LAYOUT_AREA_GM |
+| la_input | 161 x 80 | 12936 |
+| la_gain | 178 x 65 | 11499 |
+| la_int_gm | 259 x 212 | 54917 |
 
 ![la_input](doc/layout_la_input.png)
 ![la_gain](doc/layout_la_gain.png)
@@ -88,7 +125,11 @@ configuration in signoff/, which includes the sequencer bench, reset test and fl
 
     make test
 
-CI_TIME
+The run of commit 7ee1095 took 31 minutes on 8 cores and 214 CPU-minutes (the user time of
+`time bash .ci/run`), over the 180 CPU-minutes that a 2-core machine allows within CI's 120
+minutes. The burst bench's transient takes 97 of them. The next commit shortened its PRBS7
+windows and loosened the power deck's tolerance. Its CI time was not measured when this was
+written.
 
 Longer runs are make targets whose results go into doc/ with the command that made them:
 

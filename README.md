@@ -34,9 +34,9 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 Each figure is the worst over the corners that its row covers, from the whole sign-off run of
 commit 7ee1095 in CI's form (`bash .ci/run` in a clean clone), with la_input, la_gain and
 la_int_gm extracted. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot
-(2.375 V, 85 C) and ff_hot (2.625 V, 85 C). The active power comes from a later run of the power
-bench alone at tt and ff_hot, after its deck was mended. In that run the boost's sense divider
-still drew current in power-down, and it has been switched off there since.
+(2.375 V, 85 C) and ff_hot (2.625 V, 85 C). The power rows come from later runs of the power
+bench alone, after its deck was mended and the boost's sense divider was switched off in
+power-down: 68.3 mW at tt, and 1.37 uA at ff_hot (98.0 mW active there).
 
 | Figure | Limit | Result | Worst corner | Bench, source |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ still drew current in power-down, and it has been switched off there since.
 | Output swing at bit centres | 400 mVpp min | 489 mVpp | ss_hot | burst, extracted |
 | Threshold shift over 128 identical digits | 1 mV max | 0.160 mV | ff_hot | burst, extracted |
 | Active power, macro vcc and vddl | 130 mW max | 68.3 mW | tt | power, extracted |
-| Power-down current | 10 uA max | 207 uA before the boost divider was switched, not yet rerun | ff_hot | power, extracted |
+| Power-down current | 10 uA max | 1.37 uA | ff_hot | power, extracted |
 | Offset loop margin, preamble / payload | 60 deg min | 64.3 / 89.1 deg | ff_hot | loop, extracted |
 | Bias start-up from a supply ramp | 1000 ns max | 86 ns | ss_cold | startup, schematic |
 | Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 198 uVrms | ss_hot | noise, extracted |

@@ -155,8 +155,8 @@ Review of the first cut
      - The input pair and both gain stages are single-emitter units, four a side, which averages
        the per-instance area spread. la_int_boost adds a dead-zone Gm behind its own low-pass that
        slews vint while the output mean is large. The burst bench runs 20 mV plus the chain's
-       3-sigma offset. The row is met at tt and ff_hot and missed at ss_cold and ss_hot, so it
-       is pending.
+       3-sigma offset. The row is met at tt, ss_cold and ff_hot and missed at ss_hot, so it is
+       pending.
      - rows chain_offset (schematic configuration) and burst_large_offset, listed in
        signoff/pending
    * - DR-15

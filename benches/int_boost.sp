@@ -13,6 +13,8 @@ ibias bias_supply ib_boost 50u
 * Mode
 vbw bw_drive 0 {bw_level*vdd}
 rbw bw_drive bw 100
+vbwb bwb_drive 0 {(1-bw_level)*vdd}
+rbwb bwb_drive bwb 100
 
 * Sense drive at the output common mode
 * A 0.7 ns pulse is a run of seven equal bits at 10 Gb/s on a balanced pattern.
@@ -23,7 +25,7 @@ rsensep sense_drive_p senp 25
 rsensen sense_drive_n senn 25
 
 * Boost cell with vint held at its common mode
-xdut senp senn vintp vintn bw vcc ib_boost vcc 0 la_int_boost
+xdut senp senn vintp vintn bw bwb vcc ib_boost vcc 0 la_int_boost
 vint_diff int_diff 0 0
 eforcep force_p 0 vol={vint_cm + v(int_diff)/2}
 eforcen force_n 0 vol={vint_cm - v(int_diff)/2}
@@ -167,8 +169,8 @@ alterparam step_level = 0
 alterparam bw_level = 0
 reset
 op
-let supply_off = -i(vcc)*1e9
-echo "supply_off_na = $&supply_off"
+let supply_off = -i(vcc)*1e6
+echo "supply_off_ua = $&supply_off"
 dc vsense_diff -0.35 0.35 0.01
 let iout = (i(vprobep) - i(vproben))/2
 let off = -1e30

@@ -1,5 +1,8 @@
 * Offset loop acquisition boost
-.subckt la_int_boost senp senn vintp vintn bw pdb ib_boost vcc vss
+.subckt la_int_boost senp senn vintp vintn bw bwb pdb ib_boost vcc vss
+
+* The detector stays biased in payload and only its outputs are clamped off, so that at a restart
+* the boost acts as soon as bw rises, as it does at a start from idle.
 
 * Sense low-pass and divider
 * The divider takes the output common mode down to 0.85 of its level, which keeps the pair drains
@@ -25,7 +28,7 @@ xmpair_p load_p sense_p source_p vss sg13_hv_nmos w=60u l=0.5u ng=6 ; 1.7 uA/um,
 xmpair_n load_n sense_n source_n vss sg13_hv_nmos w=60u l=0.5u ng=6
 xrpair_p source_p tail vss rppd w=2u l=2.3u b=0 ; 0.3k, more would add the resistor spread to the threshold
 xrpair_n source_n tail vss rppd w=2u l=2.3u b=0
-xmtail_switch tail bw tail_drain vss sg13_hv_nmos w=20u l=0.5u ng=2 ; in the drain, so its drop leaves the mirror ratio alone
+xmtail_switch tail pdb tail_drain vss sg13_hv_nmos w=20u l=0.5u ng=2 ; off in power-down only, in the drain so its drop leaves the mirror ratio alone
 xmtail tail_drain ib_boost vss vss sg13_hv_nmos w=80u l=2u ng=16 ; 200 uA, four times the reference
 
 * Pair loads
@@ -48,10 +51,14 @@ xrpull_n excess_p pull_gate_n vss rppd w=0.5u l=24u b=0 ; 12.5k, delays the pull
 xrpull_p excess_n pull_gate_p vss rppd w=0.5u l=24u b=0
 xmpull_n vintn pull_gate_n vss vss sg13_hv_nmos w=34u l=0.5u ng=8 ; about twice the excess, more overshoots the null at tt
 xmpull_p vintp pull_gate_p vss vss sg13_hv_nmos w=34u l=0.5u ng=8
+xmpull_clamp_n pull_gate_n bwb vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ; holds the pull off in payload, 0.1 V at the 60 uA that the 12.5k brings
+xmpull_clamp_p pull_gate_p bwb vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Push side
-xmfeed_p push_p excess_p vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; copies the excess one to one
-xmfeed_n push_n excess_n vss vss sg13_hv_nmos w=16u l=0.5u ng=4
+xmfeed_p feed_p excess_p vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; copies the excess one to one
+xmfeed_n feed_n excess_n vss vss sg13_hv_nmos w=16u l=0.5u ng=4
+xmfeed_switch_p push_p bw feed_p vss sg13_hv_nmos w=16u l=0.5u ng=4 ; opens the push mirror in payload
+xmfeed_switch_n push_n bw feed_n vss sg13_hv_nmos w=16u l=0.5u ng=4
 xmpush_diode_p push_p push_p vcc vcc sg13_hv_pmos w=16u l=0.5u ng=4
 xmpush_diode_n push_n push_n vcc vcc sg13_hv_pmos w=16u l=0.5u ng=4
 xmpush_p vintp push_p vcc vcc sg13_hv_pmos w=34u l=0.5u ng=8 ; about twice the excess, like the pull side

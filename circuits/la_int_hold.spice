@@ -9,8 +9,8 @@ xchold_c vintp vintn cap_cmim w=39.8u l=39.8u
 xchold_d vintn vintp cap_cmim w=39.8u l=39.8u
 
 * Clear switch
-xmclear_n vintp clr vintn vss sg13_hv_nmos w=20u l=0.5u ng=2 ; a third of the PMOS, to cancel its charge at release
-xmclear_p vintp clrb vintn vcc sg13_hv_pmos w=60u l=0.5u ng=6 ; carries the switch at 1.6 V with a weak NMOS
+xmclear_n vintp clr vintn vss sg13_hv_nmos w=80u l=0.5u ng=8 ; a third of the PMOS, to cancel its charge at release
+xmclear_p vintp clrb vintn vcc sg13_hv_pmos w=240u l=0.5u ng=24 ; about 80 ohm, clears 10 pF within the one cycle of a restart
 
 * Wire loads
 cwire_p vintp vss 20f ; wire load estimate

@@ -21,7 +21,7 @@ Xdriver s3p s3n outp outn ib_drv vcc vss la_driver
 * offset integrator
 Xgm outp outn vgmp vgmn vgmp vgmn bw bwb ib_gm vcc vss la_int_gm
 Xhold vgmp vgmn clr clrb vcc vss la_int_hold
-Xboost outp outn vgmp vgmn bw pd_hb ib_boost vcc vss la_int_boost
+Xboost outp outn vgmp vgmn bw bwb pd_hb ib_boost vcc vss la_int_boost
 
 * wire load estimates
 Cw_s1p s1p vss 8f

@@ -155,15 +155,20 @@ Review of the first cut
      - The input pair and both gain stages are single-emitter units, four a side, which averages
        the per-instance area spread. la_int_boost adds a dead-zone Gm behind its own low-pass that
        slews vint while the output mean is large. The burst bench runs 20 mV plus the chain's
-       3-sigma offset. The row is met at tt, ss_cold and ff_hot and missed at ss_hot, so it is
-       pending.
+       3-sigma offset. The row is met at tt, ss_cold and ff_hot and missed at ss_hot, where the
+       fast window ends with the residual near -1.9 mV, so it is pending with three recorded
+       attempts.
      - rows chain_offset (schematic configuration) and burst_large_offset, listed in
        signoff/pending
    * - DR-15
      - A restart could not settle within 40 ns of its BURST_START.
      - high
-     - A restart now clears for one cycle and gives a full fast window. The fast cell's bias is
-       still cut in payload, so it takes about 13 ns to turn on and the restart row is missed.
+     - A restart now clears for one cycle and gives a full fast window. The clear switch empties
+       C_I within that cycle, and the boost's detector stays biased in payload with only its
+       outputs held off, so both act as soon as bw rises. The fast cell's bias is still cut in
+       payload and takes 17 to 21 ns to turn on. A version that kept it biased met its rows on
+       the schematic but not once drawn, and was not taken. The restart row is met at tt and
+       ff_hot and missed at ss_cold (43.5 ns) and ss_hot.
      - tests/burst_seq_tb.sv (seq_bench); rows burst_restart and integrator_fast_on, listed in
        signoff/pending
    * - DR-16

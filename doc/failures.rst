@@ -138,12 +138,80 @@ Large offsets at ss_cold and ss_hot
   int_boost), where its threshold is also highest. The burst now carries the chain's offset after
   the split, 11.05 mV.
 
+Large offset at ss_hot
+  With the chain's offset after the split, the burst of 31.05 mV settles in 34.5 to 35.6 ns at tt,
+  ss_cold and ff_hot, but at ss_hot its residual leaves the fast window at -1.6 to -1.9 mV and
+  then creeps back with the payload loop's time constant of about 300 ns (burst, extracted core).
+  The residual is taken against the closed-loop DC map in payload mode. Scratch runs of that burst
+  alone at ss_hot (extracted core) showed where the error comes from:
+
+  - In the fast window the residual sits flat near -1.5 mV from 22 ns on, so it is an equilibrium
+    of the fast loop with data, not the boost's overshoot decaying.
+  - Without data the residual overshoots to -3.2 mV and is at -1.2 mV when bw_switch falls.
+  - Over a 300 ns burst the payload residual is still -0.75 mV at the end with data and -0.34 mV
+    without, so data moves the null by about 0.4 mV at ss_hot (0.15 mV at tt).
+  - The closed-loop DC maps in the two modes differ by 1 % of vint at 30 mV, because vint's common
+    mode differs by mode and the injection gain follows it.
+
+  Three attempts are recorded, each on that scratch burst at ss_hot:
+
+  1. A faster boost filter (0.18 pF in place of 0.38 pF): the residual at the fall of bw_switch
+     went from -1.81 mV to -1.64 mV, and the burst still did not settle within 50 ns.
+  2. A longer fast window (fast_count 10 and 11 in place of 9): -1.81 mV and -0.93 mV when
+     bw_switch falls, and neither settled within 50 ns, because the fall now comes after 40 ns.
+  3. The clear switch and the boost changes made for the restart: -1.81 mV, not settled.
+
+  The best figure is 49.9 ns (fast_count 11), against 40 ns. The limit is probably the fast loop's
+  gain with data. The limited output's mean follows the residual with only part of the
+  small-signal gain, and the residual without data decayed with about 10 ns in the fast window
+  against a tau_fast of 4.5 ns.
+
 Restart from the opposite offset
   A restart from +44.1 mV to -44.1 mV left 2.5 mV when bw_switch fell at tt and did not settle
   within 60 ns (burst, tt, extracted). One cycle of clear leaves about a fifth of the old
   correction on C_I, and the fast cell, whose bias is cut in payload, takes 13 ns to turn on
-  (int_start). Keeping the fast cell's bias alive in payload, with its tail current steered away,
-  is not built yet.
+  (int_start).
+
+  With the burst of 20 mV plus the chain's 3-sigma offset, the restart from +31.05 mV to
+  -31.05 mV settled in 39.2 ns at ff_hot and 45.0 ns at tt and not within its 50 ns window at
+  ss_cold and ss_hot (scratch deck of the burst bench's last two bursts, extracted core). At
+  ss_hot three causes showed in its vint:
+
+  1. The clear switch took vint only from 324 mV to 190 mV in its one cycle, a time constant of
+     about 6 ns against 10 pF. It is now four times wider (about 80 ohm at tt), and vint falls to
+     under 40 mV.
+  2. The boost's tail was switched by bw, so after a restart the boost needed about 10 ns before
+     vint moved, while at a start from idle it is already running. Its detector now stays biased
+     in payload, and only its outputs are held off there (a clamp on each pull gate and an open
+     feed to each push mirror). vint then moves as soon as clear falls.
+  3. The fast cell still starts cold (see Fast cell in payload).
+
+  With the first two fixes the restart settles in 38.9 ns at ff_hot, 39.3 ns at tt and 43.5 ns at
+  ss_cold, and still not within the window at ss_hot, where it ends at +1.5 mV (burst, extracted
+  core). The third attempt, the fast cell kept biased in payload, brought ss_cold to 39.0 ns on
+  the schematic but missed its own rows once drawn, and was not taken (see Fast cell in payload).
+  At ss_hot the residual when bw_switch falls is the large-offset burst's problem (see Large
+  offset at ss_hot), so the row stays open with 43.5 ns at ss_cold and no settling at ss_hot.
+
+Fast cell in payload
+  The fast cell's bias is cut in payload, so after a restart its tail reaches 90 % of final 17.4
+  to 20.5 ns after bw rises (int_start, extracted), against the 10 ns of integrator_fast_on. Its
+  lines come up one after the other (ramp gate, fold bias, NMOS bias, tail), each charged by a
+  50 to 144 uA mirror.
+
+  An attempt kept the fast cell biased in payload. Its tail was steered by a ramp from the pair
+  into two switches that feed both fold nodes alike, and about 25 ns after bw fell the cascode
+  drains moved from vint into resistor dumps. On the schematic every row of int_start, int_gm,
+  int_tau, int_cmfb and loop held at the four corners, the tail was on 2.2 to 3.3 ns after bw
+  rose, and the restart of the large offset settled in 39.0 ns at ss_cold against 42.6 ns before
+  (scratch deck of the burst bench's last two bursts, ss_cold, schematic). Drawn and extracted,
+  it missed three rows: the tail never held within 10 % after a restart (32.3 ns, the whole fast
+  window, every corner), the ramp took 17.8 to 22.8 ns, and start-up took 75.9 ns at ss_hot
+  (int_start and int_gm, extracted). The extracted netlist couples the switched tracks into the
+  bias lines (41 fF from the output delay node to casn, 13 fF from bw to the steering reference).
+  Between the ramp and the output switch the fold, sink and steering mismatch also drives vint
+  with no Gm against it, which mismatch runs did not cover. The attempt was not taken into the
+  core, which keeps the cut bias.
 
 Null shift between the Gm cells
   The row mode_shift holds the 3-sigma shift of the null between preamble and payload at 0.1 mV.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuits were designed, with its cause and the fix that
-went in. Figures name the bench and corner that showed them; every run was on the schematic.
+went in. Figures name the bench and corner that showed them, and the schematic unless the entry
+names the extracted core.
 
 Signal chain
 ------------

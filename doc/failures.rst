@@ -114,6 +114,15 @@ Integrator started in hundreds of nanoseconds
   boost acts while bw_switch is high and vint is far below its reference. The lines settle in
   45 to 60 ns (int_start, every corner).
 
+Integrator start-up once drawn
+  With the core extracted, int_start's start-up figure is 61.2 ns at ss_hot against 60 ns, and
+  64.8 ns since the clear switch was made four times wider (int_start, extracted). On the
+  schematic it is 54.9 ns there. The last line to settle is vint's common mode, which follows the
+  fast common-mode loop, whose tail hangs on the end of the fast cell's serial bias chain
+  (nbias_fast settles at 59.9 ns). A trial that held vint at vss until enable_b fell, so that the
+  start boost lifted it from below, gave 57.7 ns against 54.9 ns at ss_hot and 47.9 ns against
+  50.9 ns at ff_hot (int_start, schematic), and was not taken.
+
 Integrator strings drew current in power-down
   The divider strings stayed on in power-down, and the macro drew 7.2 uA at ff_hot (power). The
   reference string is now switched from ib_gm, and every other string is a mirror of ib_gm.

@@ -131,7 +131,9 @@ configuration in signoff/, which includes the sequencer bench, reset test and fl
 
 The run of commit 725f51e took 27.6 minutes on 8 cores and 140.6 CPU-minutes (the user time of
 `time bash .ci/run`), within the 180 CPU-minutes that a 2-core machine allows within CI's 120
-minutes. The burst bench alone took 49 CPU-minutes over the four corners in a separate run.
+minutes. That run shared the machine with other simulations, and the run of commit 206534e,
+which changed only documents, took 16.3 minutes and 118.0 CPU-minutes on an otherwise idle
+machine. The burst bench alone took 49 CPU-minutes over the four corners in a separate run.
 
 Longer runs are make targets whose results go into doc/ with the command that made them:
 

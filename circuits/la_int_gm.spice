@@ -17,15 +17,17 @@ xmenable_load enable_b vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 ; about 2 uA w
 
 * Ramp of the fast bias line
 * The fast line charges from its own replica diode and discharges to vss through the same
-* resistor, so the fast tail falls on an RC edge of 5.5 to 7 ns (10 to 90 %) and ib_gm does not sag. The
+* resistor, so the fast tail falls over 6 to 8 ns (10 to 90 %) and ib_gm does not sag. The
 * transmission gate shorts the resistor while bw is high, so only the turn-off is ramped.
-xmramp_source ramp_switch pmaster ramp_source_source vcc sg13_hv_pmos w=20u l=1u ng=2 ; 50 uA into the replica
-xrramp_source vcc ramp_source_source vss rppd w=1u l=7.7u b=0 ; 0.1 V like the master diode
-xmramp_switch ramp_switch bwb ramp_drive vcc sg13_hv_pmos w=10u l=0.5u ng=1 ; no current in payload
-xmramp_diode ramp_drive ramp_drive ramp_diode_source vss sg13_hv_nmos w=10u l=1u ng=2 ; replica of the reference diode
-xrramp_diode ramp_diode_source vss vss rppd w=2u l=30.8u b=0
+xmramp_source ramp_switch pmaster ramp_source_source vcc sg13_hv_pmos w=40u l=1u ng=4 ; 100 uA into the replica charges the line within 2 ns
+xrramp_source vcc ramp_source_source vss rppd w=2u l=7.7u b=0 ; 0.1 V like the master diode
+xmramp_switch ramp_switch bwb ramp_drive vcc sg13_hv_pmos w=20u l=0.5u ng=2 ; no current in payload
+xmramp_diode ramp_drive ramp_drive ramp_diode_source vss sg13_hv_nmos w=20u l=1u ng=4 ; replica of the reference diode
+xrramp_diode ramp_diode_source vss vss rppd w=4u l=30.8u b=0
 xmramp_clamp ramp_drive bwb vss vss sg13_hv_nmos w=2u l=0.5u ng=1
-xrramp ramp_drive ramp_gate vss rppd w=0.5u l=15.4u b=0 ; 8k with xcramp sets the ramp
+xrramp_1 ramp_drive ramp_1 vss rppd w=0.5u l=23u b=0 ; 36k in three, with xcramp and the feed gate sets the ramp
+xrramp_2 ramp_1 ramp_2 vss rppd w=0.5u l=23u b=0
+xrramp_3 ramp_2 ramp_gate vss rppd w=0.5u l=23u b=0
 xcramp ramp_gate vss cap_cmim w=7u l=7u
 xmramp_bypass_n ramp_drive bw ramp_gate vss sg13_hv_nmos w=2u l=0.5u ng=1 ; small, its gate charge kicks the ramp
 xmramp_bypass_p ramp_drive bwb ramp_gate vcc sg13_hv_pmos w=4u l=0.5u ng=1 ; cancels the NMOS charge
@@ -75,10 +77,10 @@ xmpbias_slow pbias_slow pbias_slow pbias_slow_source vcc sg13_hv_pmos w=40u l=2u
 xrpbias_slow vcc pbias_slow_source vss rppd w=1u l=19.2u b=0 ; 0.1 V
 
 * PMOS bias of the fast folds
-xmpfeed_fast pbias_fast ramp_gate pfeed_fast_source vss sg13_hv_nmos w=28.8u l=1u ng=4 ; 144 uA keeps the fold bias close behind the ramp
-xrpfeed_fast pfeed_fast_source vss vss rppd w=2u l=10.7u b=0
-xmpbias_fast pbias_fast pbias_fast pbias_fast_source vcc sg13_hv_pmos w=72u l=0.5u ng=4
-xrpbias_fast vcc pbias_fast_source vss rppd w=4u l=10.7u b=0
+xmpfeed_fast pbias_fast ramp_gate pfeed_fast_source vss sg13_hv_nmos w=57.6u l=1u ng=8 ; 288 uA brings the fold bias up within a few ns of bw
+xrpfeed_fast pfeed_fast_source vss vss rppd w=4u l=10.7u b=0
+xmpbias_fast pbias_fast pbias_fast pbias_fast_source vcc sg13_hv_pmos w=144u l=0.5u ng=8 ; 2 uA/um like the folds
+xrpbias_fast vcc pbias_fast_source vss rppd w=8u l=10.7u b=0
 * Release the fast folds slowly, so they follow the tail down and then stay off in payload
 xmpbias_fast_release pbias_fast bw pbias_fast_pull vcc sg13_hv_pmos w=1u l=0.5u ng=1
 xrpbias_fast_release_1 vcc pbias_fast_release_1 vss rppd w=0.5u l=30.58u b=0 ; 80k, a weak pull-up
@@ -88,15 +90,15 @@ xrpbias_fast_release_4 pbias_fast_release_3 pbias_fast_release_4 vss rppd w=0.5u
 xrpbias_fast_release_5 pbias_fast_release_4 pbias_fast_pull vss rppd w=0.5u l=30.58u b=0
 
 * Delay of the fold gates, matching the lag of the NMOS bias below
-xrfold_fast_delay pbias_fast pbias_fold_fast vss rppd w=1u l=19.2u b=0 ; 5k with the fold gates
+xrfold_fast_delay pbias_fast pbias_fold_fast vss rppd w=1u l=4.8u b=0 ; 1.3k with the fold gates
 
 * NMOS bias of the fast cell
 * The tail and the sinks follow the fold bias through this mirror, so the fold currents and
 * the currents that they feed stay in step while the fast cell ramps.
-xmnfeed_fast nbias_fast pbias_fast nfeed_fast_source vcc sg13_hv_pmos w=72u l=0.5u ng=4 ; 144 uA
-xrnfeed_fast vcc nfeed_fast_source vss rppd w=4u l=10.7u b=0
-xmnbias_fast nbias_fast nbias_fast nbias_fast_source vss sg13_hv_nmos w=28.8u l=1u ng=4 ; 5 uA/um like the reference
-xrnbias_fast nbias_fast_source vss vss rppd w=2u l=10.7u b=0
+xmnfeed_fast nbias_fast pbias_fast nfeed_fast_source vcc sg13_hv_pmos w=144u l=0.5u ng=8 ; 288 uA
+xrnfeed_fast vcc nfeed_fast_source vss rppd w=8u l=10.7u b=0
+xmnbias_fast nbias_fast nbias_fast nbias_fast_source vss sg13_hv_nmos w=57.6u l=1u ng=8 ; 5 uA/um like the reference
+xrnbias_fast nbias_fast_source vss vss rppd w=4u l=10.7u b=0
 xmnbias_fast_release nbias_fast bwb nbias_fast_pull vss sg13_hv_nmos w=1u l=0.5u ng=1
 xrnbias_fast_release_1 nbias_fast_pull nbias_fast_release_1 vss rppd w=0.5u l=30.58u b=0 ; 80k, a weak pull-down
 xrnbias_fast_release_2 nbias_fast_release_1 nbias_fast_release_2 vss rppd w=0.5u l=30.58u b=0

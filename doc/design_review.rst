@@ -166,9 +166,9 @@ Review of the first cut
      - A restart now clears for one cycle and gives a full fast window. The clear switch empties
        C_I within that cycle, and the boost's detector stays biased in payload with only its
        outputs held off, so both act as soon as bw rises. The fast cell's bias is still cut in
-       payload and takes 17 to 21 ns to turn on. A version that kept it biased met its rows on
-       the schematic but not once drawn, and was not taken. The restart row is met at tt and
-       ff_hot and missed at ss_cold (43.5 ns) and ss_hot.
+       payload, and its bias chain at twice the current turns it on in 12 to 16 ns. A version
+       that kept it biased met its rows on the schematic but not once drawn, and was not taken.
+       The restart row is met at tt and ff_hot and missed at ss_cold (42.2 ns) and ss_hot.
      - tests/burst_seq_tb.sv (seq_bench); rows burst_restart and integrator_fast_on, listed in
        signoff/pending
    * - DR-16

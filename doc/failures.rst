@@ -199,9 +199,11 @@ Restart from the opposite offset
   With the first two fixes the restart settles in 38.9 ns at ff_hot, 39.3 ns at tt and 43.5 ns at
   ss_cold, and still not within the window at ss_hot, where it ends at +1.5 mV (burst, extracted
   core). The third attempt, the fast cell kept biased in payload, brought ss_cold to 39.0 ns on
-  the schematic but missed its own rows once drawn, and was not taken (see Fast cell in payload).
-  At ss_hot the residual when bw_switch falls is the large-offset burst's problem (see Large
-  offset at ss_hot), so the row stays open with 43.5 ns at ss_cold and no settling at ss_hot.
+  the schematic but missed its own rows once drawn, and was not taken. A faster bias chain for
+  the cut fast cell was taken, and gives 29.6 ns at ff_hot, 38.3 ns at tt and 42.2 ns at ss_cold
+  (burst, extracted core; see Fast cell in payload). At ss_hot the residual when bw_switch falls
+  is the large-offset burst's problem (see Large offset at ss_hot), so the row stays open with
+  42.2 ns at ss_cold and no settling at ss_hot.
 
 Fast cell in payload
   The fast cell's bias is cut in payload, so after a restart its tail reaches 90 % of final 17.4
@@ -223,9 +225,19 @@ Fast cell in payload
   with no Gm against it, which mismatch runs did not cover. The attempt was not taken into the
   core, which keeps the cut bias.
 
+  A second attempt kept the cut bias and made its chain faster. The ramp replica, the fold bias
+  feed and diode and the NMOS bias feed and diode now carry twice the current at the same
+  current density, so each line charges twice as fast for the same voltages. With only that, the
+  tail fell in 4.4 to 5.6 ns when bw fell, under the 5 ns of fast_cell_ramp, because the lines
+  no longer lagged the ramp, and vint's common mode stepped by up to 157 mV at the fall (int_gm,
+  schematic). The ramp resistor is now 36k in place of 8k and the fold gate delay 1.3k in place
+  of 5k. Extracted, the tail is on 12.3 to 15.5 ns after bw rises (17.4 to 20.5 ns before), it
+  falls in 8.3 to 10.4 ns, and start-up takes 54.3 to 61.9 ns (57.1 to 64.8 ns before) (int_start
+  and int_gm, extracted). integrator_fast_on is still missed.
+
 Null shift between the Gm cells
   The row mode_shift holds the 3-sigma shift of the null between preamble and payload at 0.1 mV.
-  Three attempts are recorded, all on offset_dc at tt over 30 seeds:
+  Four attempts are recorded, all on offset_dc at tt over 30 seeds:
 
   1. Both cells with the same pair geometry as separate instances (DR-8).
   2. The slow cell's cascodes at 20u/2u instead of 5u/0.5u, which cut its own offset (see
@@ -235,8 +247,12 @@ Null shift between the Gm cells
      core). The split changes nothing in the fold and sink devices, whose current mismatch over
      the slow cell's 6 uS probably sets most of the payload null.
 
-  The best figure is 0.137 mV. Larger, more strongly degenerated slow folds and sinks are the
-  next step, and need la_int_gm redrawn.
+  4. The fast cell's bias chain at twice the current, made for the restart (see Fast cell in
+     payload), with its diodes twice as wide: 0.128 mV (extracted core). The residual offset at
+     +20 mV fell from 0.149 mV to 0.098 mV with it.
+
+  The best figure is 0.128 mV. Larger, more strongly degenerated slow folds and sinks are the
+  next step.
 
 Supply not up within the wake count
   At clear release, 73 ns after pd falls, the macro draws 16.7 mA of about 24 mA at ss_cold and

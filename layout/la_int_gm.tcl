@@ -176,9 +176,9 @@ lappend rows [list vss 1.0 [list \
     [chain xrsense_p 2 2.7 1 senp sense_p] \
     [chain xrsense_n 2 2.7 1 senn sense_n] \
     [chain xrbias 2 30.8 1 bias_source vss] \
-    [chain xrramp_source 1 7.7 1 vcc ramp_source_source] \
-    [chain xrramp_diode 2 30.8 1 ramp_diode_source vss] \
-    [chain xrramp 0.5 15.4 1 ramp_drive ramp_gate] \
+    [chain xrramp_source 2 7.7 1 vcc ramp_source_source] \
+    [chain xrramp_diode 4 30.8 1 ramp_diode_source vss] \
+    [chain xrramp 0.5 23 3 ramp_drive ramp_gate] \
     [chain xrref_top 1 30.295 4 ref_top ref] \
     [chain xrref_mid 1 20.865 2 ref ref_low] \
     [chain xrref_bottom 1 29.105 6 ref_low vss] \
@@ -188,12 +188,12 @@ lappend rows [list vss 1.0 [list \
     [chain xrcasp_sink 2 30.8 1 casp_sink_source vss] \
     [chain xrpfeed_slow 1 15.865 2 pfeed_slow_source vss] \
     [chain xrpbias_slow 1 19.2 1 vcc pbias_slow_source] \
-    [chain xrpfeed_fast 2 10.7 1 pfeed_fast_source vss] \
-    [chain xrpbias_fast 4 10.7 1 vcc pbias_fast_source] \
+    [chain xrpfeed_fast 4 10.7 1 pfeed_fast_source vss] \
+    [chain xrpbias_fast 8 10.7 1 vcc pbias_fast_source] \
     [chain xrpbias_fast_release 0.5 30.58 5 vcc pbias_fast_pull] \
-    [chain xrfold_fast_delay 1 19.2 1 pbias_fast pbias_fold_fast] \
-    [chain xrnfeed_fast 4 10.7 1 vcc nfeed_fast_source] \
-    [chain xrnbias_fast 2 10.7 1 nbias_fast_source vss] \
+    [chain xrfold_fast_delay 1 4.8 1 pbias_fast pbias_fold_fast] \
+    [chain xrnfeed_fast 8 10.7 1 vcc nfeed_fast_source] \
+    [chain xrnbias_fast 4 10.7 1 nbias_fast_source vss] \
     [chain xrnbias_fast_release 0.5 30.58 5 nbias_fast_pull vss] \
     [chain xrtail_slow 0.5 19.11 2 tail_slow_source vss] \
     [chain xrtail_fast 4 8.55 1 tail_fast_source vss] \
@@ -211,7 +211,7 @@ lappend rows [list vss 1.0 [list \
 lappend rows [list vss 1.0 [list \
     [mos nmos xmbias 10 1 2 ib_gm ib_gm bias_source] \
     [mos nmos xmenable 1 1 1 enable_b ib_gm vss] \
-    [mos nmos xmramp_diode 10 1 2 ramp_drive ramp_drive ramp_diode_source] \
+    [mos nmos xmramp_diode 20 1 4 ramp_drive ramp_drive ramp_diode_source] \
     [mos nmos xmramp_clamp 2 0.5 1 ramp_drive bwb vss] \
     [mos nmos xmramp_bypass_n 2 0.5 1 ramp_drive bw ramp_gate] \
     [mos nmos xmpmaster_feed 4 1 1 pmaster ib_gm pmaster_feed_source] \
@@ -219,8 +219,8 @@ lappend rows [list vss 1.0 [list \
     [mos nmos xmcasn_low 40 1 4 casn_low casn_low vss] \
     [mos nmos xmcasp_sink 10 1 2 casp ib_gm casp_sink_source] \
     [mos nmos xmpfeed_slow 4 1 1 pbias_slow ib_gm pfeed_slow_source] \
-    [mos nmos xmpfeed_fast 28.8 1 4 pbias_fast ramp_gate pfeed_fast_source] \
-    [mos nmos xmnbias_fast 28.8 1 4 nbias_fast nbias_fast nbias_fast_source] \
+    [mos nmos xmpfeed_fast 57.6 1 8 pbias_fast ramp_gate pfeed_fast_source] \
+    [mos nmos xmnbias_fast 57.6 1 8 nbias_fast nbias_fast nbias_fast_source] \
     [mos nmos xmnbias_fast_release 1 0.5 1 nbias_fast bwb nbias_fast_pull] \
     [mos nmos xmtail_slow 2 1 1 tail_slow ib_gm tail_slow_source] \
     [mos nmos xmtail_fast 72 1 6 tail_fast nbias_fast tail_fast_source] \
@@ -278,8 +278,8 @@ lappend rows [list vcc 2.6 [concat \
 # Bias, boost and common-mode PMOS
 lappend rows [list vcc 2.6 [list \
     [mos pmos xmenable_load 0.5 10 1 enable_b vss vcc] \
-    [mos pmos xmramp_source 20 1 2 ramp_switch pmaster ramp_source_source] \
-    [mos pmos xmramp_switch 10 0.5 1 ramp_switch bwb ramp_drive] \
+    [mos pmos xmramp_source 40 1 4 ramp_switch pmaster ramp_source_source] \
+    [mos pmos xmramp_switch 20 0.5 2 ramp_switch bwb ramp_drive] \
     [mos pmos xmramp_bypass_p 4 0.5 1 ramp_drive bwb ramp_gate] \
     [mos pmos xmref_switch 10 0.5 1 ref_top enable_b vcc] \
     [mos pmos xmpmaster 8 1 1 pmaster pmaster pmaster_source] \
@@ -287,9 +287,9 @@ lappend rows [list vcc 2.6 [list \
     [mos pmos xmcasp_top 6 0.5 1 casp_source casp vcc] \
     [mos pmos xmcasp 50 0.5 4 casp_source casp casp] \
     [mos pmos xmpbias_slow 40 2 4 pbias_slow pbias_slow pbias_slow_source] \
-    [mos pmos xmpbias_fast 72 0.5 4 pbias_fast pbias_fast pbias_fast_source] \
+    [mos pmos xmpbias_fast 144 0.5 8 pbias_fast pbias_fast pbias_fast_source] \
     [mos pmos xmpbias_fast_release 1 0.5 1 pbias_fast bw pbias_fast_pull] \
-    [mos pmos xmnfeed_fast 72 0.5 4 nbias_fast pbias_fast nfeed_fast_source] \
+    [mos pmos xmnfeed_fast 144 0.5 8 nbias_fast pbias_fast nfeed_fast_source] \
     [mos pmos xmboost_off_diode 2 0.5 1 boost_off boost_off vcc] \
     [mos pmos xmboost_off 2 0.5 1 boost_gate boost_off vcc] \
     [mos pmos xmboost_diode 2 0.5 1 boost_gate boost_gate vcc] \

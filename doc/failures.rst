@@ -121,7 +121,8 @@ Integrator start-up once drawn
   fast common-mode loop, whose tail hangs on the end of the fast cell's serial bias chain
   (nbias_fast settles at 59.9 ns). A trial that held vint at vss until enable_b fell, so that the
   start boost lifted it from below, gave 57.7 ns against 54.9 ns at ss_hot and 47.9 ns against
-  50.9 ns at ff_hot (int_start, schematic), and was not taken.
+  50.9 ns at ff_hot (int_start, schematic), and was not taken. The faster bias chain made for the
+  restart brought the figure to 61.6 ns at ss_hot and 61.9 ns at ff_hot (int_start, extracted).
 
 Integrator strings drew current in power-down
   The divider strings stayed on in power-down, and the macro drew 7.2 uA at ff_hot (power). The

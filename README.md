@@ -32,8 +32,8 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 ## Results
 
 Each figure is the worst over the corners that its row covers, from the whole sign-off run of
-commit 725f51e in CI's form (`bash .ci/run` in a clean clone with an empty HOME), with la_input,
-la_gain and la_int_gm extracted. That run took 27.6 minutes on 8 cores and 140.6 CPU-minutes of
+commit 4a7296c in CI's form (`bash .ci/run` in a clean clone with an empty HOME), with la_input,
+la_gain and la_int_gm extracted. That run took 18.1 minutes on 8 cores and 128.4 CPU-minutes of
 user time. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot (2.375 V, 85 C)
 and ff_hot (2.625 V, 85 C).
 
@@ -41,31 +41,31 @@ and ff_hot (2.625 V, 85 C).
 |---|---|---|---|---|
 | Burst settling, worse of +20 mV and -20 mV | 40 ns max | 34.7 ns | ss_hot | burst, extracted |
 | Payload bit errors, sequencer in the transient | 0 | 0 | every corner | burst, extracted |
-| Wake-up from pd falling | 150 ns max | 107.8 ns | ss_cold | wake, extracted |
-| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.149 mV | tt | offset_dc, extracted |
+| Wake-up from pd falling | 150 ns max | 107.5 ns | ss_cold | wake, extracted |
+| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.098 mV | tt | offset_dc, extracted |
 | Bandwidth, -3 dB | 6 GHz min | 8.74 GHz | ss_hot | ac, extracted |
 | Midband gain | 32 dB min | 36.2 dB | ss_hot | ac, extracted |
-| Output swing at bit centres | 400 mVpp min | 489 mVpp | ss_hot | burst, extracted |
-| Threshold shift over 128 identical digits | 1 mV max | 0.159 mV | ff_hot | burst, extracted |
+| Output swing at bit centres | 400 mVpp min | 491 mVpp | ss_hot | burst, extracted |
+| Threshold shift over 128 identical digits | 1 mV max | 0.155 mV | ff_hot | burst, extracted |
 | Active power, macro vcc and vddl | 130 mW max | 70.2 mW | tt | power, extracted |
-| Power-down current | 10 uA max | 1.64 uA | ff_hot | power, extracted |
-| Offset loop margin, preamble / payload | 60 deg min | 64.4 / 89.1 deg | ff_hot | loop, extracted |
+| Power-down current | 10 uA max | 1.68 uA | ff_hot | power, extracted |
+| Offset loop margin, preamble / payload | 60 deg min | 64.7 / 89.2 deg | ff_hot | loop, extracted |
 | Bias start-up from a supply ramp | 1000 ns max | 86 ns | ss_cold | startup, schematic |
 | Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 198 uVrms | ss_hot | noise, extracted |
-| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 4.0 ps | ff_hot | jitter, extracted |
+| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 3.4 ps | ss_cold | jitter, extracted |
 | Sequencer setup / hold slack, 5 % derate | 0 ns min | 0.28 / 0.12 ns | slow / fast library | seq_flow |
 
 Rows of the project's own, from the same run:
 
 | Figure | Limit | Result | Worst corner | Bench, source |
 |---|---|---|---|---|
-| Burst of 20 mV plus the chain's 3-sigma offset (31.05 mV) | 40 ns max | 34.8 to 35.6 ns, none in the window at ss_hot | ss_hot | burst, extracted |
-| Restart of the opposite offset, no burst_reset | 40 ns max | 38.9 ns at ff_hot, 39.3 ns at tt, 43.5 ns at ss_cold, none in the window at ss_hot | ss_hot | burst, extracted |
+| Burst of 20 mV plus the chain's 3-sigma offset (31.05 mV) | 40 ns max | 34.9 to 35.5 ns, none in the window at ss_hot | ss_hot | burst, extracted |
+| Restart of the opposite offset, no burst_reset | 40 ns max | 29.6 ns at ff_hot, 38.3 ns at tt, 42.2 ns at ss_cold, none in the window at ss_hot | ss_hot | burst, extracted |
 | Open chain offset, \|mean\| + 3 sigma, 30 seeds | 16 mV max | 11.05 mV | tt | chain_offset, schematic |
-| Null shift between the Gm cells, 3 sigma | 0.1 mV max | 0.164 mV | tt | offset_dc, extracted |
-| Fast cell on after a restart | 10 ns max | 20.5 ns | ss_hot | int_start, extracted |
-| Integrator start-up | 60 ns max | 64.8 ns | ss_hot | int_start, extracted |
-| Supply current settled when clear falls | 64 ns max | not settled, 10.0 to 44.6 % creep in the last 10 ns | ss_cold | wake, extracted |
+| Null shift between the Gm cells, 3 sigma | 0.1 mV max | 0.128 mV | tt | offset_dc, extracted |
+| Fast cell on after a restart | 10 ns max | 15.5 ns | ss_hot | int_start, extracted |
+| Integrator start-up | 60 ns max | 61.9 ns | ff_hot | int_start, extracted |
+| Supply current settled when clear falls | 64 ns max | not settled, 9.8 to 43.6 % creep in the last 10 ns | ss_cold | wake, extracted |
 
 The sign-off of the drawn core (signoff/core.toml) passes: DRC with no error, LVS matched, the
 three block rows met at every corner (la_input 2.24 V/V at ff_hot, la_gain 16.3 GHz at ss_hot,
@@ -82,8 +82,8 @@ attempts made on each. The model, three of the four planted faults, the datashee
 layout are not built yet. At ss_hot the fast window ends with the large-offset burst's residual
 near -1.9 mV, so both the large-offset and the restart rows miss there, and the restart also
 misses at ss_cold because the fast cell's bias is still cut in payload. The null shift between
-the Gm cells is 0.137 mV at best against 0.1 mV, and the chain's bias is not up within the
-20-cycle wake count.
+the Gm cells is 0.128 mV against 0.1 mV, and the chain's bias is not up within the 20-cycle wake
+count.
 
 ## Layout
 
@@ -98,7 +98,7 @@ single-emitter instances that the layout draws, so each carries its own area mis
 |---|---|---|
 | la_input | 161 x 80 | 12936 |
 | la_gain | 178 x 65 | 11499 |
-| la_int_gm | 259 x 212 | 54917 |
+| la_int_gm | 259 x 212 | 54939 |
 
 ![la_input](doc/layout_la_input.png)
 ![la_gain](doc/layout_la_gain.png)
@@ -129,11 +129,10 @@ configuration in signoff/, which includes the sequencer bench, reset test and fl
 
     make test
 
-The run of commit 725f51e took 27.6 minutes on 8 cores and 140.6 CPU-minutes (the user time of
+The run of commit 4a7296c took 18.1 minutes on 8 cores and 128.4 CPU-minutes (the user time of
 `time bash .ci/run`), within the 180 CPU-minutes that a 2-core machine allows within CI's 120
-minutes. That run shared the machine with other simulations, and the run of commit 206534e,
-which changed only documents, took 16.3 minutes and 118.0 CPU-minutes on an otherwise idle
-machine. The burst bench alone took 49 CPU-minutes over the four corners in a separate run.
+minutes. The burst bench alone took 49 CPU-minutes over the four corners in a separate run of
+commit 725f51e.
 
 Longer runs are make targets whose results go into doc/ with the command that made them:
 

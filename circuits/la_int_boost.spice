@@ -51,7 +51,7 @@ xrpull_n excess_p pull_gate_n vss rppd w=0.5u l=24u b=0 ; 12.5k, delays the pull
 xrpull_p excess_n pull_gate_p vss rppd w=0.5u l=24u b=0
 xmpull_n vintn pull_gate_n vss vss sg13_hv_nmos w=34u l=0.5u ng=8 ; about twice the excess, more overshoots the null at tt
 xmpull_p vintp pull_gate_p vss vss sg13_hv_nmos w=34u l=0.5u ng=8
-xmpull_clamp_n pull_gate_n bwb vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ; holds the pull off in payload, 0.1 V at the 60 uA that the 12.5k brings
+xmpull_clamp_n pull_gate_n bwb vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ; holds the pull off in payload
 xmpull_clamp_p pull_gate_p bwb vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Push side

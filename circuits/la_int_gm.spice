@@ -17,9 +17,9 @@ xmenable_load enable_b vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 ; about 2 uA w
 
 * Ramp of the fast bias line
 * The fast line charges from its own replica diode and discharges to vss through the same
-* resistor, so the fast tail falls over 6 to 8 ns (10 to 90 %) and ib_gm does not sag. The
+* resistor, so the fast tail falls on a ramp of 6 to 10 ns (10 to 90 %) and ib_gm does not sag. The
 * transmission gate shorts the resistor while bw is high, so only the turn-off is ramped.
-xmramp_source ramp_switch pmaster ramp_source_source vcc sg13_hv_pmos w=40u l=1u ng=4 ; 100 uA into the replica charges the line within 2 ns
+xmramp_source ramp_switch pmaster ramp_source_source vcc sg13_hv_pmos w=40u l=1u ng=4 ; 100 uA into the replica, twice the first cut for a faster turn-on
 xrramp_source vcc ramp_source_source vss rppd w=2u l=7.7u b=0 ; 0.1 V like the master diode
 xmramp_switch ramp_switch bwb ramp_drive vcc sg13_hv_pmos w=20u l=0.5u ng=2 ; no current in payload
 xmramp_diode ramp_drive ramp_drive ramp_diode_source vss sg13_hv_nmos w=20u l=1u ng=4 ; replica of the reference diode
@@ -77,7 +77,7 @@ xmpbias_slow pbias_slow pbias_slow pbias_slow_source vcc sg13_hv_pmos w=40u l=2u
 xrpbias_slow vcc pbias_slow_source vss rppd w=1u l=19.2u b=0 ; 0.1 V
 
 * PMOS bias of the fast folds
-xmpfeed_fast pbias_fast ramp_gate pfeed_fast_source vss sg13_hv_nmos w=57.6u l=1u ng=8 ; 288 uA brings the fold bias up within a few ns of bw
+xmpfeed_fast pbias_fast ramp_gate pfeed_fast_source vss sg13_hv_nmos w=57.6u l=1u ng=8 ; 288 uA, twice the first cut for a faster turn-on
 xrpfeed_fast pfeed_fast_source vss vss rppd w=4u l=10.7u b=0
 xmpbias_fast pbias_fast pbias_fast pbias_fast_source vcc sg13_hv_pmos w=144u l=0.5u ng=8 ; 2 uA/um like the folds
 xrpbias_fast vcc pbias_fast_source vss rppd w=8u l=10.7u b=0

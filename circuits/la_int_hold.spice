@@ -10,7 +10,7 @@ xchold_d vintn vintp cap_cmim w=39.8u l=39.8u
 
 * Clear switch
 xmclear_n vintp clr vintn vss sg13_hv_nmos w=80u l=0.5u ng=8 ; a third of the PMOS, to cancel its charge at release
-xmclear_p vintp clrb vintn vcc sg13_hv_pmos w=240u l=0.5u ng=24 ; about 80 ohm, clears 10 pF within the one cycle of a restart
+xmclear_p vintp clrb vintn vcc sg13_hv_pmos w=240u l=0.5u ng=24 ; four times the first cut, so one cycle of clear empties C_I at a restart
 
 * Wire loads
 cwire_p vintp vss 20f ; wire load estimate

@@ -117,9 +117,9 @@ Integrator started in hundreds of nanoseconds
 Integrator start-up once drawn
   With the core extracted, int_start's start-up figure is 61.2 ns at ss_hot against 60 ns, and
   64.8 ns since the clear switch was made four times wider (int_start, extracted). On the
-  schematic it is 54.9 ns there. The last line to settle is vint's common mode, which follows the
-  fast common-mode loop, whose tail hangs on the end of the fast cell's serial bias chain
-  (nbias_fast settles at 59.9 ns). A trial that held vint at vss until enable_b fell, so that the
+  schematic it is 54.9 ns there. The last line to settle is vint's common mode. It probably
+  follows the fast common-mode loop, whose tail hangs on the end of the fast cell's serial bias
+  chain (nbias_fast settles at 59.9 ns). A trial that held vint at vss until enable_b fell, so that the
   start boost lifted it from below, gave 57.7 ns against 54.9 ns at ss_hot and 47.9 ns against
   50.9 ns at ff_hot (int_start, schematic), and was not taken. The faster bias chain made for the
   restart brought the figure to 61.6 ns at ss_hot and 61.9 ns at ff_hot (int_start, extracted).
@@ -161,8 +161,8 @@ Large offset at ss_hot
   - Without data the residual overshoots to -3.2 mV and is at -1.2 mV when bw_switch falls.
   - Over a 300 ns burst the payload residual is still -0.75 mV at the end with data and -0.34 mV
     without, so data moves the null by about 0.4 mV at ss_hot (0.15 mV at tt).
-  - The closed-loop DC maps in the two modes differ by 1 % of vint at 30 mV, because vint's common
-    mode differs by mode and the injection gain follows it.
+  - The closed-loop DC maps in the two modes differ by 1 % of vint at 30 mV. vint's common mode
+    differs by mode, and the injection gain probably follows it. This was not run apart.
 
   Three attempts are recorded, each on that scratch burst at ss_hot:
 
@@ -189,8 +189,8 @@ Restart from the opposite offset
   ss_hot three causes showed in its vint:
 
   1. The clear switch took vint only from 324 mV to 190 mV in its one cycle, a time constant of
-     about 6 ns against 10 pF. It is now four times wider (about 80 ohm at tt), and vint falls to
-     under 40 mV.
+     about 6 ns against 10 pF. It is now four times wider, and vint falls to under 40 mV at
+     ss_hot in the same cycle.
   2. The boost's tail was switched by bw, so after a restart the boost needed about 10 ns before
      vint moved, while at a start from idle it is already running. Its detector now stays biased
      in payload, and only its outputs are held off there (a clamp on each pull gate and an open
@@ -229,9 +229,9 @@ Fast cell in payload
   A second attempt kept the cut bias and made its chain faster. The ramp replica, the fold bias
   feed and diode and the NMOS bias feed and diode now carry twice the current at the same
   current density, so each line charges twice as fast for the same voltages. With only that, the
-  tail fell in 4.4 to 5.6 ns when bw fell, under the 5 ns of fast_cell_ramp, because the lines
-  no longer lagged the ramp, and vint's common mode stepped by up to 157 mV at the fall (int_gm,
-  schematic). The ramp resistor is now 36k in place of 8k and the fold gate delay 1.3k in place
+  tail fell in 4.2 to 5.2 ns when bw fell, under the 5 ns of fast_cell_ramp, probably because the
+  lines no longer lagged the ramp. With a 12.8k ramp resistor it still fell in 4.5 to 5.6 ns, and
+  vint's common mode stepped by up to 157 mV at the fall (int_gm, schematic). The ramp resistor is now 36k in place of 8k and the fold gate delay 1.3k in place
   of 5k. Extracted, the tail is on 12.3 to 15.5 ns after bw rises (17.4 to 20.5 ns before), it
   falls in 8.3 to 10.4 ns, and start-up takes 54.3 to 61.9 ns (57.1 to 64.8 ns before) (int_start
   and int_gm, extracted). integrator_fast_on is still missed.

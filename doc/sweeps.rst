@@ -124,8 +124,10 @@ schematic: ss at 2.625 V and -40 C (ss_hv_cold), ff at 2.375 V at 85 C (ff_lv_ho
 (ff_lv_cold), ss transistors with best-case passives at 2.375 V and -40 C (ss_bcs_cold), and ff
 transistors with worst-case passives at 2.625 V and 85 C (ff_wcs_hot). The benches were ls,
 startup, bias_loop, int_gm, int_cmfb, int_tau, int_start, int_boost, headroom, offset_dc (no
-mismatch), ac, loop and power. doc/crossings.md holds the whole table. 27 rows are met at every
-crossing. These miss, and are listed here rather than kept as rows:
+mismatch), ac, loop and power. doc/crossings.md holds the whole table. These runs came before the
+clear switch was widened, the boost's detector was kept biased in payload and the fast cell's
+bias chain was doubled (commits 725f51e and 4a7296c), and were not repeated after them. 27 rows
+are met at every crossing. These miss, and are listed here rather than kept as rows:
 
 .. list-table::
    :header-rows: 1
@@ -152,13 +154,17 @@ crossing. These miss, and are listed here rather than kept as rows:
      - no value
      - ss_hv_cold, ff_lv_cold, ss_bcs_cold
      - The power deck stopped at 1.7 ns with 'timestep too small' in the input pair at the three
-       cold crossings. Its TIA source holds the input common mode while the supplies ramp, which
-       the channel decks no longer do (see doc/failures.rst). It is a bench fault, not mended yet.
+       cold crossings. Its TIA source held the input common mode while the supplies ramped. The deck
+       now ramps it with the supplies (see Power deck at power-up in doc/failures.rst), but it was
+       not rerun at these crossings.
 
 20 mV bursts over PRBS7 start states (extracted core where drawn)
 ------------------------------------------------------------
 
-Made by ``python3 benches/sweep.py --corners ss_hot --jobs 8 --record doc/sweeps.rst``.
+Made by ``python3 benches/sweep.py --corners ss_hot --jobs 8 --record doc/sweeps.rst``. It ran
+before the clear switch, the boost and the fast cell's bias chain were changed (commits 725f51e
+and 4a7296c), and was not repeated after them, so the burst bench's state comes from the earlier
+design.
 
 .. list-table::
    :header-rows: 1

@@ -81,7 +81,7 @@ Open items are listed in `signoff/pending` with their reasons, and doc/failures.
 attempts made on each. The model, three of the four planted faults, the datasheet and the boost's
 layout are not built yet. At ss_hot the fast window ends with the large-offset burst's residual
 near -1.9 mV, so both the large-offset and the restart rows miss there, and the restart also
-misses at ss_cold because the fast cell's bias is still cut in payload. The null shift between
+misses at ss_cold, probably because the fast cell's bias is still cut in payload. The null shift between
 the Gm cells is 0.128 mV against 0.1 mV, and the chain's bias is not up within the 20-cycle wake
 count.
 

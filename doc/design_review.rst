@@ -77,7 +77,8 @@ First review
      - Without vddl the level shifter kept whatever state mismatch gave it.
      - medium
      - A detector of vddl absence switches a keeper that asserts y.
-     - ls bench, row level_shifter_no_vddl
+     - ls bench, row level_shifter_no_vddl, which also catches the planted fault with the keeper
+       on nreset
    * - DR-11
      - Self-heating adds a pole near tau_fast, against the 10 % model agreement row.
      - medium
@@ -112,7 +113,8 @@ Second review
      - A burst_start held for more than one cycle restarted the sequence every cycle.
      - medium
      - burst_start counts on its rising edge, detected without added latency.
-     - tests/burst_seq_tb.sv: starts held for 8 cycles, a whole burst and through wake-up
+     - tests/burst_seq_tb.sv: starts held for 8 cycles, a whole burst and through wake-up, which
+       also catch the planted fault that takes burst_start as a level
    * - 3
      - Data of 10 mVpp compresses the chain, so the loop gain near zero offset drops.
      - medium
@@ -196,7 +198,9 @@ Review of the first cut
      - medium
      - The large-offset and restart bursts run inside the burst transient. The channel
        transients run at a relative tolerance of 1e-3, the extracted core's fingers are joined
-       into one device each, and the chain offset's samples run on the schematic.
+       into one device each, and the chain offset's samples run on the schematic. Each planted
+       fault reruns one short row: tau_slow of the int_tau bench for the missing C_I plates,
+       level_shifter_no_vddl for the keeper and the sequencer bench for the start level.
      - the CI time in the README
    * - DR-20
      - A crossed-drain layout fault may pass as a pin swap.

@@ -78,12 +78,11 @@ with the core extracted, made by `make plots` from the burst run of that sign-of
 ![Burst settling at tt](doc/burst_settling_tt.png)
 
 Open items are listed in `signoff/pending` with their reasons, and doc/failures.rst records the
-attempts made on each. The model, three of the four planted faults, the datasheet and the boost's
-layout are not built yet. At ss_hot the fast window ends with the large-offset burst's residual
-near -1.9 mV, so both the large-offset and the restart rows miss there, and the restart also
-misses at ss_cold, probably because the fast cell's bias is still cut in payload. The null shift between
-the Gm cells is 0.128 mV against 0.1 mV, and the chain's bias is not up within the 20-cycle wake
-count.
+attempts made on each. The model, the datasheet and the boost's layout are not built yet. At ss_hot
+the fast window ends with the large-offset burst's residual near -1.9 mV, so both the large-offset
+and the restart rows miss there, and the restart also misses at ss_cold, probably because the fast
+cell's bias is still cut in payload. The null shift between the Gm cells is 0.128 mV against
+0.1 mV, and the chain's bias is not up within the 20-cycle wake count.
 
 ## Layout
 
@@ -186,6 +185,35 @@ burst_start during a burst, or in the same cycle as burst_reset, restarts the se
 cycle of clear and a full fast window. Note that pd passes a synchroniser, so the wake count starts two cycles after pd
 falls, and a start that arrives in the last three cycles before pd is seen low is kept.
 
+## Planted faults
+
+Each planted fault is a designer's slip, kept as a patch in tests/faults/ whose first lines say
+that it is a deliberate test bug. signoff applies the patch to a copy of the project, reruns the
+check or row that its [[fault]] entry names at every corner, and counts the fault as caught only
+if that item passes without the patch and fails with it.
+
+| Slip | Caught by | With the slip | Without |
+|---|---|---|---|
+| Via from la_input's injection resistor to the source_p track left out | lvs of signoff/core.toml | mismatch | match |
+| Two of the four C_I plates left out of la_int_hold | tau_slow (int_tau), 150 ns min | 118.9 ns (ff_hot), 141.5 ns (tt) | 216.5 ns (ff_hot), 258.1 ns (tt) |
+| la_ls keeper on nreset instead of nset | level_shifter_no_vddl (ls) | 0 at every corner | 1 at every corner |
+| burst_start taken as a level in burst_seq | logic_bench (seq_bench) | 3 failed checks | 0 |
+
+The three rows of signoff/semburst.toml were run alone at the four corners on a patched copy of
+commit 8291fa2 and on the unpatched commit, with la_int_gm extracted and la_int_hold and la_ls as
+schematics. The layout slip is caught in the core sign-off of the CI run given under Results.
+
+The missing plates lower tau_slow, a parameter of the offset model, to about 0.55 of its value at
+every corner. The row still passes at ss_cold (166.1 ns) and ss_hot (171.8 ns), so the fault is
+caught at tt and ff_hot only. If you raise tau_slow in a later change, check that this fault still
+fails the row. The keeper slip leaves switching with vddl present nearly unchanged and drives y
+low instead of high when vddl is lost. The level slip fails the bench's cases with burst_start
+held for 8 cycles, for a whole burst and through wake-up.
+
+The three faults of signoff/semburst.toml take about 2.8 CPU-minutes in all (1.7 for int_tau and
+1.1 for ls at the four corners, and under 0.1 for the sequencer bench), timed on one core without
+the copying of the project. They are not yet part of a timed whole run.
+
 ## Repository
 
 | Folder | Contents |
@@ -200,5 +228,5 @@ falls, and a start that arrives in the last three cycles before pd is seen low i
 | doc/ | the design review table, the design failures met, the sweeps and the plots |
 | flow/ | the sequencer's OpenROAD flow script, constraints and slack report |
 
-The model, the datasheet and three of the four planted faults are not built yet. They are listed
-in `signoff/pending`, and `make model` and `make datasheet` stop with an error.
+The model and the datasheet are not built yet. They are listed in `signoff/pending`, and
+`make model` and `make datasheet` stop with an error.

@@ -4,6 +4,8 @@ CORNER ?= tt
 CONFIG := signoff/semburst.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 IVERILOG := iverilog -g2012
 COSIM := build/rtl/burst_seq_cosim.vvp
 
@@ -108,8 +110,13 @@ noise-contributors:
 	signoff sim signoff/sweeps/sweep.toml noise_contributors --corner tt --schematic --out build/noise_contributors
 	$(PYTHON) -m semburst.contributors build/noise_contributors/spec/noise_contributors/tt/run.log doc/noise_contributors.rst
 
+# Model fits at every corner on the extracted core, then its studies, recorded in doc/model.rst
+model: rtl extracted
+	signoff sim $(CONFIG) model_fit --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model
+	$(PYTHON) -m semburst.model_study build/model/spec/model_fit --out doc
+
 # Parts not built yet
-model datasheet:
+datasheet:
 	@echo "$@: not built yet (signoff/pending)"; exit 1
 
 clean:

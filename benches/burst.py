@@ -7,21 +7,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semburst import channel, measure, spice  # noqa: E402
 
-# Worst PRBS7 start state of the recorded sweep at ss_hot, the worst corner of burst_settling
-# (make sweep, doc/sweeps.rst): 0x0f, positive burst, 34.15 ns
-WORST_STATE = 0x0F
-
 # The chain's own offset, |mean| + 3 sigma of chain_offset at tt over 30 seeds on the schematic
 # (11.05 mV), adds to the TIA's offset in the last two bursts.
 CHAIN_OFFSET_3SIGMA = 11.05e-3
 
-# The 20 mV bursts are judged over 80 ns of PRBS7, and the bursts with the chain's offset over
-# 50 ns, which still holds 100 payload bits after 40 ns, to keep the transient short.
-WINDOW = 80e-9
+# The bursts with the chain's offset are judged over 50 ns, which still holds 100 payload bits
+# after 40 ns, to keep the transient short.
+WINDOW = channel.BURST_WINDOW
 SHORT_WINDOW = 50e-9
 
 parser = argparse.ArgumentParser(description="bursts of both signs through the whole channel")
-parser.add_argument("--state", type=lambda text: int(text, 0), default=WORST_STATE,
+parser.add_argument("--state", type=lambda text: int(text, 0), default=channel.WORST_STATE,
                     help="PRBS7 start state of every burst")
 parser.add_argument("--single", choices=("pos", "neg"),
                     help="one burst of this sign with no identical-digit runs (for sweeps)")

@@ -322,6 +322,37 @@ Gain stage bandwidth after extraction
   follower tails. The Metal2 on the tails' source strips was removed and the buses narrowed,
   which halved the output capacitance to vss.
 
+Offset loop model
+-----------------
+
+Model agreement
+  The model bench compares the settling of one 20 mV burst (the burst bench's first burst, its
+  bits and its sequencer, started from the macro's operating point) with the model's, both taken
+  from the residual averaged over one PRBS7 period. The model's acquisition follows the
+  transistors to within about 1 mV up to 12 ns at every corner, but after it the averaged
+  residual undershoots to -2.6 mV at tt against -1.0 mV on transistors, and settles in 25.5 ns
+  against 12.0 ns. On transistors the undershoot at tt peaks at -0.95 mV, just inside the 1 mV
+  band, so that a tenth of a millivolt more would move the figure from 12 ns to about 24 ns
+  (DR-18). Three attempts are recorded (model bench, extracted core unless named):
+
+  1. A thermal state driven by the limited output and fitted from one 40 mV open-loop step, and
+     the boost driven by the Gm cells' sensed output: 114 % at tt (schematic).
+  2. The boost driven through its own detector pole (88 MHz at tt, from .ac) with its lag, and
+     the control level shifters' delay (0.82 ns at tt) on clear and bw_switch: 111 % at tt,
+     133 % at ss_cold, 158 % at ss_hot and 1.0 % at ff_hot.
+  3. The thermal drive taken from the chain's input error and saturating, fitted from a 10 mV
+     and a 40 mV step: 112 % at tt, 144 % at ss_cold, 164 % at ss_hot and 1.8 % at ff_hot.
+
+  The third is kept, because the two steps show that the drive saturates (a thermal level of
+  4.5 mV reached at an input error of 13.5 mV at tt), and the second was closest. The open-loop
+  memory is self-heating: with selft set to 0 on every npn13G2 the same step left no memory
+  (scratch copy of the step deck, tt, schematic). The chain's gain is 60 at 1 MHz and 82 at
+  200 MHz, so at small signal the self-heating lowers the gain, while after a large step it holds
+  the output on the side it was driven to. One thermal state cannot hold both signs, and a
+  second state with its own saturation, fitted from the AC run and both steps, is the next step.
+  Without any thermal state the model undershoots to -1.5 mV at tt. model_agreement stays
+  pending with 111 % as its best worst-corner figure.
+
 Whole channel and benches
 -------------------------
 

@@ -17,6 +17,12 @@ WINDOW = 120e-9
 RUN_BITS = 128
 RAMP = 20e-9
 
+# The 20 mV bursts of the burst bench, judged over 80 ns of PRBS7, start from the worst PRBS7
+# state of the recorded sweep at ss_hot, the worst corner of burst_settling (make sweep,
+# doc/sweeps.rst): 0x0f, positive burst, 34.15 ns
+BURST_WINDOW = 80e-9
+WORST_STATE = 0x0F
+
 # Print step, and so the largest time step. A 20 ps run stopped with 'timestep too small' at a
 # PWL corner, while 40 ps ran; the PWL corners still force points at every edge.
 TSTEP = 40e-12
@@ -94,7 +100,7 @@ def differential_wave(bursts, t_end):
     return points
 
 
-def pwl(name, node, points, sign, common):
+def pwl(name, node, points, sign, common, ramp=True):
     """One side of the TIA source, in open circuit.
 
     The wave is the differential voltage wanted at the input pins. The 50 ohm source and the
@@ -103,21 +109,27 @@ def pwl(name, node, points, sign, common):
     # Ramp the common mode with the supplies, as the TIA's own output would come up
     if points[0] != (0.0, 0.0) or any(t <= RAMP for t, _ in points[1:]):
         raise MeasurementError("the TIA wave must start at zero and stay idle through the supply ramp")
-    lines = [f"{name} {node} 0 PWL(", "+ 0 0"]
+    lines = [f"{name} {node} 0 PWL(", f"+ 0 {0 if ramp else common:.7f}"]
     lines += [f"+ {t:.6e} {common + sign * v:.7f}" for t, v in [(RAMP, 0.0)] + points[1:]]
     lines.append("+ )")
     return "\n".join(lines)
 
 
-def front_end(wave, vcm_in):
-    """Supplies ramped from zero state, the TIA model with 50 ohm per side, and the load."""
-    return f"""* supplies, ramped because the run starts from zero state
+def front_end(wave, vcm_in, ramp=True):
+    """Supplies, ramped from zero state or steady, the TIA model with 50 ohm per side, and the load."""
+    if ramp:
+        supplies = f"""* supplies, ramped because the run starts from zero state
 Vvcc vcc 0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Vvddl vddl 0 PWL(0 0 {RAMP:.3e} {{vddl}})
+Vvddl vddl 0 PWL(0 0 {RAMP:.3e} {{vddl}})"""
+    else:
+        supplies = """* supplies, steady from the operating point
+Vvcc vcc 0 {vdd}
+Vvddl vddl 0 {vddl}"""
+    return f"""{supplies}
 
 * TIA model, 50 ohm per side
-{pwl('Vtia_p', 'tia_p', wave, 1, vcm_in)}
-{pwl('Vtia_n', 'tia_n', wave, -1, vcm_in)}
+{pwl('Vtia_p', 'tia_p', wave, 1, vcm_in, ramp)}
+{pwl('Vtia_n', 'tia_n', wave, -1, vcm_in, ramp)}
 Rtia_p tia_p inp 50
 Rtia_n tia_n inn 50
 
@@ -167,8 +179,12 @@ def pulse_events(t_rise, cycles):
 
 
 def deck(header, netlist, vcm_in, bursts, t_end, pd_events, start_events, reset_events,
-         fast_count=9, wake_count=20, tstep=None):
-    """The transient deck: TIA source, macro, load, and the sequencer through kit buffers."""
+         fast_count=9, wake_count=20, tstep=None, from_op=False):
+    """The transient deck: TIA source, macro, load, and the sequencer through kit buffers.
+
+    From zero state the supplies ramp and pd starts high. From the operating point the macro
+    is up with pd low, and only the sequencer starts from its reset.
+    """
     tstep = tstep or TSTEP
     wave = differential_wave(bursts, t_end)
     bits = [(wake_count >> b) & 1 for b in range(4, -1, -1)] + [(fast_count >> b) & 1 for b in range(4, -1, -1)]
@@ -178,11 +194,11 @@ def deck(header, netlist, vcm_in, bursts, t_end, pd_events, start_events, reset_
 .include {netlist}
 .include {ROOT}/circuits/semburst.spice
 
-{front_end(wave, vcm_in)}
+{front_end(wave, vcm_in, ramp=not from_op)}
 * MAC pins and bench clock
 Vclk clk 0 PULSE(0 {{vddl}} 1n 50p 50p 1.55n {CLOCK:.4e})
 Vrst rst_n 0 PWL(0 0 4.9n 0 4.95n {{vddl}})
-{logic_pwl('Vpd', 'pd_mac', pd_events, initial=1)}
+{logic_pwl('Vpd', 'pd_mac', pd_events, initial=0 if from_op else 1)}
 {logic_pwl('Vstart', 'start_mac', start_events)}
 {logic_pwl('Vreset', 'reset_mac', reset_events)}
 Vseq_hi seq_hi 0 {{vddl}}
@@ -210,7 +226,7 @@ Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 .option method=gear reltol={RELTOL}
 .save v(outp) v(outn) v(xdut.vintp) v(xdut.vintn) v(clear) v(bw_switch) v(start_mac) i(Vvcc)
 .control
-tran {tstep:.3e} {t_end:.6e} uic
+tran {tstep:.3e} {t_end:.6e}{'' if from_op else ' uic'}
 wrdata channel.txt v(outp)-v(outn) v(xdut.vintp)-v(xdut.vintn) v(clear) v(bw_switch) v(start_mac) i(Vvcc)
 .endc
 .end

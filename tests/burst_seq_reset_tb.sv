@@ -25,7 +25,7 @@ module burst_seq_reset_tb;
         samples = samples + 1;
         if (((^{clear, bw_switch}) === 1'bx)) begin
             unknowns = unknowns + 1;
-            if (unknowns <= 5) $display("unknown output at %0t: clear %b, bw_switch %b", $realtime, clear, bw_switch);
+            if (unknowns <= 5) $display("unknown output at %0.1f ns: clear %b, bw_switch %b", $realtime, clear, bw_switch);
         end
     end
 

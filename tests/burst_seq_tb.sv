@@ -33,7 +33,7 @@ module burst_seq_tb;
         checks = checks + 1;
         if (!condition) begin
             failures = failures + 1;
-            $display("FAIL at %0t ns (cycle %0d): %s", $realtime, cycle, what);
+            $display("FAIL at %0.1f ns (cycle %0d): %s", $realtime, cycle, what);
         end
     endtask
 

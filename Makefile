@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views extracted drc lvs pex sweep crossings noise-contributors datasheet clean
+.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views extracted drc lvs pex sweep crossings noise-contributors datasheet clean sim-packages test-packages klayout-module
 
 all: rtl
 
@@ -24,9 +24,26 @@ $(COSIM): rtl/burst_seq.sv rtl/burst_seq_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -o $@ $^
 
-# Run the whole channel on transistors
-sim: rtl
-	signoff sim $(CONFIG) burst --corner $(CORNER) --schematic
+# Python packages that a target imports, installed where missing, as CI does
+SIM_PACKAGES := numpy matplotlib
+TEST_PACKAGES := numpy scipy matplotlib pytest
+define install-missing
+@missing=""; for package in $(2); do $(1) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; done; \
+if [ -n "$$missing" ]; then echo "installing Python packages:$$missing"; $(1) -m pip install --quiet --disable-pip-version-check $$missing; fi
+endef
+
+sim-packages:
+	$(call install-missing,$(PYTHON),$(SIM_PACKAGES))
+
+test-packages:
+	$(call install-missing,$(PYTHON),$(TEST_PACKAGES))
+
+klayout-module:
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "installing KLayout's Python module"; $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check klayout; }
+
+# Run the whole channel on transistors into build/sim, showing the bench's steps, then its rows and settling plot
+sim: rtl sim-packages
+	$(PYTHON) -m semburst.sim --corner $(CORNER) --schematic --out build/sim
 
 corners: rtl
 	for corner in $(CORNERS); do signoff sim $(CONFIG) burst --corner $$corner --schematic || exit 1; done
@@ -51,7 +68,7 @@ flow:
 logic: seq-bench seq-reset flow
 
 # Unit tests, then the sign-off of every configuration
-unit:
+unit: test-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl extracted
@@ -67,14 +84,14 @@ plots:
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Keep Magic's log, and show the script's own progress lines
-build/layout/%.gds: layout/%.tcl circuits/%.spice layout/extblock.py
+build/layout/%.gds: layout/%.tcl circuits/%.spice layout/extblock.py | klayout-module
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -40 build/layout/$*.log; exit 1; }
 	grep -E '^la_[a-z_]+:' build/layout/$*.log
 	test -s $@
 
-layout-views: layout
+layout-views: layout klayout-module
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_CELLS)
 
 # Extracted core with each device's fingers joined, for the macro's transients
@@ -108,8 +125,13 @@ noise-contributors:
 	signoff sim signoff/sweeps/sweep.toml noise_contributors --corner tt --schematic --out build/noise_contributors
 	$(PYTHON) -m semburst.contributors build/noise_contributors/spec/noise_contributors/tt/run.log doc/noise_contributors.rst
 
+# Datasheet from the last sign-off run and doc/model_results.json; RUNS="semburst=build/FOLDER" reads another run
+DATASHEET ?= doc/datasheet.md
+datasheet: sim-packages
+	$(PYTHON) -m semburst.datasheet $(RUNS:%=--run %) --out $(DATASHEET)
+
 # Parts not built yet
-model datasheet:
+model:
 	@echo "$@: not built yet (signoff/pending)"; exit 1
 
 clean:

@@ -26,6 +26,8 @@ Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 .control
 ac dec 40 10meg 40g
 let gain = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+* curve for the datasheet
+wrdata ac_response.txt gain
 meas ac gain_db find gain at=100meg
 let corner_level = gain_db - 3
 meas ac f3db when gain=corner_level fall=1 from=200meg

@@ -78,7 +78,7 @@ with the core extracted, made by `make plots` from the burst run of that sign-of
 ![Burst settling at tt](doc/burst_settling_tt.png)
 
 Open items are listed in `signoff/pending` with their reasons, and doc/failures.rst records the
-attempts made on each. The model, the datasheet and the boost's layout are not built yet. At ss_hot
+attempts made on each. The model and the boost's layout are not built yet. At ss_hot
 the fast window ends with the large-offset burst's residual near -1.9 mV, so both the large-offset
 and the restart rows miss there, and the restart also misses at ss_cold, probably because the fast
 cell's bias is still cut in payload. The null shift between the Gm cells is 0.128 mV against
@@ -116,12 +116,21 @@ the schematic in signoff/schematic.toml.
 
 You need the machine's `signoff` command (see below), ngspice 45 with its XSPICE code models and
 the Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python module (named by
-`PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib
-and pytest. `.ci/run` installs the Python packages, and KLayout's module where it is missing.
+`PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with pip. `make sim` and
+`make test` install the Python packages that they import where they are missing, as `.ci/run`
+does: numpy and matplotlib for `make sim`, and numpy, scipy, matplotlib, pytest and KLayout's
+module for `make test`.
 
-Run the whole channel on transistors at one corner:
+Run the whole channel on transistors at one corner, with every block as a schematic:
 
     make sim CORNER=tt
+
+At tt it takes about 7.5 minutes, most of it in the burst bench's transient (`make sim CORNER=tt`
+on this machine with one other simulation beside it). While it runs, `make sim` prints each step
+of the bench and, every minute that ngspice is quiet, how long it has been running. At the end it
+prints the worst figure of each row of the burst bench with its limit, and writes the settling
+plot to build/sim/burst_settling_tt.png. signoff's own output goes to build/sim.log. The run goes
+into build/sim, so the tables of the last sign-off run in build/signoff are kept.
 
 Run what CI runs (unit tests, the layout and its extraction, then `signoff run` on every
 configuration in signoff/, which includes the sequencer bench, reset test and flow):
@@ -141,6 +150,13 @@ Longer runs are make targets whose results go into doc/ with the command that ma
 | `make crossings` | every block bench at the crossed corners of process, supply, temperature and passives | doc/crossings.md |
 | `make noise-contributors` | each device's integrated output noise at tt | doc/noise_contributors.rst |
 | `make mc` | offset_dc over 300 seeds | the terminal |
+
+After a sign-off run (`make test`), `make datasheet` writes doc/datasheet.md from the tables that
+the run left in build/signoff and from the model's results in doc/model_results.json, with the AC
+response and the settling plot beside it. It stops with an error if a configuration's table is
+missing. `RUNS` reads a configuration from another run folder, for example
+`RUNS="semburst=build/try"` after `signoff sim ... --out build/try`, and `DATASHEET` names another
+output file.
 
 `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -222,11 +238,11 @@ the copying of the project. They are not yet part of a timed whole run.
 | layout/ | one Magic script for each drawn block, the EXTBlock step and the layout views |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, the Python command benches burst, wake and jitter, and the sweep |
-| semburst/ | measurement code used by the command benches, the finger join and the plots |
+| semburst/ | measurement code used by the command benches, the finger join, the plots, the datasheet and make sim's runner |
 | tests/ | pytest tests of the measurements, the sequencer bench and reset test, cases and faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design failures met, the sweeps and the plots |
 | flow/ | the sequencer's OpenROAD flow script, constraints and slack report |
 
-The model and the datasheet are not built yet. They are listed in `signoff/pending`, and
-`make model` and `make datasheet` stop with an error.
+The model is not built yet. It is listed in `signoff/pending`, and `make model` stops with an
+error.

@@ -326,6 +326,14 @@ def settling_section(run, rows, out_folder):
         return [f"The burst run at {chosen.where} left no channel.txt, so the settling plot is left out.", ""]
     kind = source(run, row, values)
     panels = plots.settling_panels(folder, label=f"transistors, {kind}")
+    model_folder = run.folder / "spec" / "model" / re.sub(r"[^\w.+-]", "_", chosen.where)
+    overlay = (model_folder / "parameters.json").is_file()
+    if overlay:
+        from model import loop
+
+        parameters = loop.Parameters(**json.loads((model_folder / "parameters.json").read_text()))
+        for name, traces in plots.model_traces(folder, parameters).items():
+            panels[name] += traces
     log = (folder / "command.log").read_text()
     marks = dict(zip(panels, [channel.parse_value(log, "settle_pos_ns") * 1e-9,
                               channel.parse_value(log, "settle_neg_ns") * 1e-9]))
@@ -334,7 +342,10 @@ def settling_section(run, rows, out_folder):
     plots.settling_plot(panels, output, f"Burst settling, burst bench, {chosen.where}, {kind}", marks)
     return [f"The settling below is the residual input-referred offset of the +20 mV and -20 mV bursts at "
             f"{chosen.where}, the worst corner of burst_settling in the {run.name} run ({kind}). The grey band "
-            "is the 1 mV limit, and the red line is where the bench found each burst settled.",
+            "is the 1 mV limit, and the red line is where the bench found each burst settled."
+            + (f" The model's residual, with the parameters that the model bench fitted at {chosen.where}, is "
+               "drawn over it, raw and averaged over one PRBS7 period." if overlay else
+               " The model bench left no parameters at this corner, so the model is not drawn."),
             "", f"![Burst settling]({link(output, out_folder)})", ""]
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, spice
+from . import channel, measure, spice
 
 # Restart and large-offset bursts are drawn over their 60 ns
 LARGE_WINDOW = 60e-9
@@ -52,8 +52,11 @@ def burst_residuals(run_folder):
         t0 = t[edge]
         span = (t >= t0 + 2e-9) & (t <= t0 + window)
         label = f"{offset * 1e3:+.1f} mV" + (" restart" if index == 3 else "")
+        t_clear = measure.crossing(t, wave["clear"], 0.5 * wave["clear"].max(), "fall", after=t0 - 2e-9)
+        t_bw = measure.crossing(t, wave["bw"], 0.5 * wave["bw"].max(), "fall", after=t_clear)
         bursts.append({"label": label, "offset": offset, "time": t[span] - t0,
-                       "residual": dcmap.residual(offset, wave["vint"][span]), "vout": wave["vout"][span]})
+                       "residual": dcmap.residual(offset, wave["vint"][span]), "vout": wave["vout"][span],
+                       "clear_fall": t_clear - t0, "bw_fall": t_bw - t0})
     return bursts
 
 
@@ -82,6 +85,21 @@ def settling_panels(run_folder, label="transistors"):
     return {burst["label"]: [Trace(label, burst["time"], burst["residual"], {"color": "C0"})] for burst in bursts}
 
 
+def model_traces(run_folder, parameters, label="model"):
+    """The model's residual for the +20 mV and -20 mV bursts of a burst run, with their bits and sequencer edges"""
+    from model import loop
+
+    traces = {}
+    for burst in burst_residuals(run_folder)[:2]:
+        bits, _ = channel.burst_bits(channel.BURST_WINDOW, with_runs=False, state=channel.WORST_STATE)
+        timing = loop.Timing(clear_fall=burst["clear_fall"], bw_fall=burst["bw_fall"])
+        time, residual, _, _ = loop.burst(parameters, bits, burst["offset"], timing)
+        smooth = loop.centred_average(time, residual)
+        traces[burst["label"]] = [Trace(label, time, residual, {"color": "C1", "alpha": 0.5, "lw": 0.5}),
+                                  Trace(f"{label}, averaged", time, smooth, {"color": "C2"})]
+    return traces
+
+
 def settling_plot(panels, output, title, marks=None, span=80e-9):
     """One panel for each burst sign, with every trace given and the settling time of each marked.
 
@@ -91,7 +109,8 @@ def settling_plot(panels, output, title, marks=None, span=80e-9):
     figure, axes = plt.subplots(1, len(panels), figsize=(7, 3), sharey=True, squeeze=False)
     for axis, (name, traces) in zip(axes[0], panels.items()):
         for trace in traces:
-            axis.plot(trace.time * 1e9, trace.residual * 1e3, label=trace.label, lw=0.8, **trace.style)
+            style = {"lw": 0.8, **trace.style}
+            axis.plot(trace.time * 1e9, trace.residual * 1e3, label=trace.label, **style)
         axis.axhspan(-1, 1, color="0.9")
         axis.axvline(40, color="0.5", ls="--", lw=0.8)
         if marks and name in marks:

@@ -82,9 +82,10 @@ First review
    * - DR-11
      - Self-heating adds a pole near tau_fast, against the 10 % model agreement row.
      - medium
-     - High-dissipation HBTs use Nx of 4 or more. The model with its thermal state is not built
-       yet.
-     - model_agreement row, pending with the model
+     - High-dissipation HBTs use Nx of 4 or more. The model carries a thermal state fitted from
+       two open-loop offset steps, whose memory is self-heating (the same step with selft set to 0
+       showed none).
+     - model_agreement row, pending
    * - DR-12
      - A PTAT driver tail left 310 to 390 mVpp at ss_cold.
      - medium
@@ -191,15 +192,19 @@ Review of the first cut
    * - DR-18
      - The model cannot match a last-exit settling time within 10 %.
      - high
-     - The model is not built yet.
+     - The model bench takes both settling times from residuals averaged over one PRBS7 period,
+       and prints the raw last exits and the wander of both beside them. The model still misses
+       by 112 to 164 % at tt, ss_cold and ss_hot (see Model agreement in the failure notes).
      - model_agreement, listed in signoff/pending
    * - DR-19
      - CI grows past 30 minutes with the next stages.
      - medium
      - The large-offset and restart bursts run inside the burst transient. The channel
        transients run at a relative tolerance of 1e-3, the extracted core's fingers are joined
-       into one device each, and the chain offset's samples run on the schematic. Each planted
-       fault reruns one short row: tau_slow of the int_tau bench for the missing C_I plates,
+       into one device each, and the chain offset's samples run on the schematic. The model is
+       a fit bench that runs at tt alone and an agreement bench whose burst starts from the
+       macro's operating point with a wake count of one. Each planted
+       fault reruns one short row: model_tau_slow of the model_fit bench at tt for the missing C_I plates,
        level_shifter_no_vddl for the keeper and the sequencer bench for the start level.
      - the CI time in the README
    * - DR-20

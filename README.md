@@ -211,24 +211,23 @@ if that item passes without the patch and fails with it.
 | Slip | Caught by | With the slip | Without |
 |---|---|---|---|
 | Via from la_input's injection resistor to the source_p track left out | lvs of signoff/core.toml | mismatch | match |
-| Two of the four C_I plates left out of la_int_hold | tau_slow (int_tau), 150 ns min | 118.9 ns (ff_hot), 141.5 ns (tt) | 216.5 ns (ff_hot), 258.1 ns (tt) |
+| Two of the four C_I plates left out of la_int_hold | model_tau_slow (model_fit), 130 ns min, tt | 120.6 ns | 221.5 ns |
 | la_ls keeper on nreset instead of nset | level_shifter_no_vddl (ls) | 0 at every corner | 1 at every corner |
 | burst_start taken as a level in burst_seq | logic_bench (seq_bench) | 3 failed checks | 0 |
 
-The three rows of signoff/semburst.toml were run alone at the four corners on a patched copy of
-commit 8291fa2 and on the unpatched commit, with la_int_gm extracted and la_int_hold and la_ls as
-schematics. The layout slip is caught in the core sign-off of the CI run given under Results.
+The keeper and level slips were run alone at the four corners on a patched copy of commit 8291fa2
+and on the unpatched commit, with la_int_gm extracted and la_int_hold and la_ls as schematics. The
+plate slip was run the same way on model_fit at tt, the only corner of its row. The layout slip is
+caught in the core sign-off of the CI run given under Results.
 
-The missing plates lower tau_slow, a parameter of the offset model, to about 0.55 of its value at
-every corner. The row still passes at ss_cold (166.1 ns) and ss_hot (171.8 ns), so the fault is
-caught at tt and ff_hot only. If you raise tau_slow in a later change, check that this fault still
-fails the row. The keeper slip leaves switching with vddl present nearly unchanged and drives y
-low instead of high when vddl is lost. The level slip fails the bench's cases with burst_start
-held for 8 cycles, for a whole burst and through wake-up.
-
-The three faults of signoff/semburst.toml take about 2.8 CPU-minutes in all (1.7 for int_tau and
-1.1 for ls at the four corners, and under 0.1 for the sequencer bench), timed on one core without
-the copying of the project. They are not yet part of a timed whole run.
+The missing plates take the model's C_I from 10.46 pF to 5.69 pF at tt, so the payload time
+constant that the model predicts falls from 221.5 ns to 120.6 ns, under the 130 ns of its row.
+The Gm cells' and injection gates' own capacitance stays, so the fault's margin is 7 %. If you
+raise tau_slow in a later change, check that this fault still fails the row. The same slip takes
+int_tau's tau_slow to 0.55 of its value, but that row still passes at ss_cold and ss_hot, so the
+fault is aimed at the model. The keeper slip leaves switching with vddl present nearly unchanged
+and drives y low instead of high when vddl is lost. The level slip fails the bench's cases with
+burst_start held for 8 cycles, for a whole burst and through wake-up.
 
 ## Repository
 

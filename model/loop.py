@@ -234,9 +234,9 @@ def last_exit(time, signal, t_ref, t_stop, limit=1e-3):
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last + 1 < time.size:
+    if last + 1 < time.size and abs(signal[last + 1]) <= limit:
         a, b = abs(signal[last]), abs(signal[last + 1])
-        fraction = (a - limit) / (a - b) if a > b else 0.0
+        fraction = (a - limit) / (a - b)
         return float(time[last] + fraction * (time[last + 1] - time[last]) - t_ref)
     return float(time[last] - t_ref)
 

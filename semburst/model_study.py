@@ -168,7 +168,7 @@ def report(fits, bursts, cid, worst, sensitivity, rerun, command):
         for offset in OFFSETS:
             rows = [row for row in bursts if row[0] == corner and abs(abs(row[2]) - offset) < 1e-9]
             worst_row = max(rows, key=lambda row: row[3])
-            unsettled = sum(1 for row in rows if row[3] >= channel.BURST_WINDOW - loop.PRBS7_PERIOD)
+            unsettled = sum(1 for row in rows if row[3] >= channel.BURST_WINDOW - loop.PRBS7_PERIOD / 2 - 1e-10)
             lines += [f"   * - {corner}", f"     - {offset * 1e3:.2f}", f"     - {worst_row[3] * 1e9:.2f}",
                       f"     - 0x{worst_row[1]:02x} {'pos' if worst_row[2] > 0 else 'neg'}",
                       f"     - {max(row[4] for row in rows) * 1e9:.2f}", f"     - {unsettled}"]

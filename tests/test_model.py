@@ -81,6 +81,8 @@ def test_last_exit_and_settling():
     expected = 5e-9 * np.log(5)
     assert loop.last_exit(time, resid, 0.0, 40e-9) == pytest.approx(expected, abs=0.02e-9)
     assert loop.last_exit(time, -resid, 0.0, 40e-9) == pytest.approx(expected, abs=0.02e-9)
+    # A residual still outside the band at the window's end settles no later than the window
+    assert loop.last_exit(time, 2e-3 * np.ones_like(time) - time * 1e4, 0.0, 20e-9) == pytest.approx(20e-9, abs=0.02e-9)
     figures = loop.settling(time, resid, 0.0, 30e-9, 45e-9)
     assert figures["raw"] == pytest.approx(expected, abs=0.02e-9)
     assert figures["wander"] == pytest.approx(1e-3, rel=0.01)

@@ -78,7 +78,7 @@ with the core extracted, made by `make plots` from the burst run of that sign-of
 ![Burst settling at tt](doc/burst_settling_tt.png)
 
 Open items are listed in `signoff/pending` with their reasons, and doc/failures.rst records the
-attempts made on each. The model and the boost's layout are not built yet. At ss_hot
+attempts made on each. The model misses its agreement row, and the boost is not drawn yet. At ss_hot
 the fast window ends with the large-offset burst's residual near -1.9 mV, so both the large-offset
 and the restart rows miss there, and the restart also misses at ss_cold, probably because the fast
 cell's bias is still cut in payload. The null shift between the Gm cells is 0.128 mV against
@@ -149,6 +149,7 @@ Longer runs are make targets whose results go into doc/ with the command that ma
 | `make sweep` | the burst at 16 PRBS7 start states and both signs, at tt and ss_hot | doc/sweeps.rst |
 | `make crossings` | every block bench at the crossed corners of process, supply, temperature and passives | doc/crossings.md |
 | `make noise-contributors` | each device's integrated output noise at tt | doc/noise_contributors.rst |
+| `make model` | the model's fits at every corner and its studies | doc/model.rst |
 | `make mc` | offset_dc over 300 seeds | the terminal |
 
 After a sign-off run (`make test`), `make datasheet` writes doc/datasheet.md from the tables that
@@ -236,12 +237,41 @@ burst_start held for 8 cycles, for a whole burst and through wake-up.
 | circuits/ | one hand-written SPICE subcircuit a block, and the macro semburst.spice that wires them |
 | layout/ | one Magic script for each drawn block, the EXTBlock step and the layout views |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, the Python command benches burst, wake and jitter, and the sweep |
-| semburst/ | measurement code used by the command benches, the finger join, the plots, the datasheet and make sim's runner |
+| model/ | the offset loop model |
+| benches/ | ngspice decks, the Python command benches burst, wake, jitter, model_fit and model, and the sweep |
+| semburst/ | measurement code used by the command benches, the model's block runs and studies, the finger join, the plots, the datasheet and make sim's runner |
 | tests/ | pytest tests of the measurements, the sequencer bench and reset test, cases and faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design failures met, the sweeps and the plots |
 | flow/ | the sequencer's OpenROAD flow script, constraints and slack report |
 
-The model is not built yet. It is listed in `signoff/pending`, and `make model` stops with an
-error.
+## Model
+
+model/loop.py models the offset loop in the input-referred domain. The chain is a limiter
+Vlim s(A x / Vlim), with s(u) = u / (1 + |u|^n)^(1/n), behind one pole at its bandwidth. The sense
+low-pass feeds the Gm cells, and C_I dvint/dt = (Gm_slow + Gm_fast g(t)) vsense + I_boost - vint /
+R_vint, where g(t) is the fast cell's share as it ramps off after bw_switch falls. The injection
+removes a null that is a cubic in vint, the boost acts through its own detector pole and lag, and a
+thermal state adds an input offset that follows the chain's input error with its own time constant.
+Every parameter comes from block runs of semburst/blocks.py at the same corner, through signoff's
+model header and netlist: the open chain's DC transfer and AC response, the Gm cells' AC current in
+both modes, vint's admittance, the boost detector's AC response, the closed-loop DC map (the
+injection), .noise, and one open-loop transient with a 10 mV and a 40 mV offset step followed by
+the fall of bw_switch (boost lag, thermal state, ramp and the control level shifters' delay).
+
+| Bench | Corners | What it prints |
+|---|---|---|
+| model_fit | tt in CI, every corner under `make model` | the parameters and the model's tau_fast_ns, tau_slow_ns, settle_ns and cid_shift at 128 and 512 identical digits |
+| model | every corner | the fit again, one transistor burst with the burst bench's bits and sequencer, both settling times, the raw last exits, the wander and settle_error_pct |
+
+Both settling times are taken from residuals averaged over one PRBS7 period, so that the data's
+wander counts the same in both. The model bench leaves model_burst.png, which overlays both
+residuals, in its run folder. The model misses model_agreement by 112 to 164 % at tt, ss_cold and
+ss_hot and meets it at ff_hot (model bench, extracted core), because it undershoots after
+acquisition. The row is pending, and doc/failures.rst records three attempts.
+
+`make model` fits the model at the four corners on the extracted core, then runs every PRBS7
+start state of both signs at 20 mV and at 31.05 mV, identical-digit runs of 16 to 1024 digits and
+the sensitivity of settling to tau_fast, fast_count, the ramp's length and the offset, and reruns
+the model's worst 20 mV burst once on transistors. It writes doc/model.rst, doc/model_cid.png,
+doc/model_sensitivity.png and doc/model_results.json.

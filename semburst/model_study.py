@@ -23,6 +23,7 @@ from .measure import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+SENSITIVITY_CORNERS = ("tt", "ss_hot")
 CHAIN_OFFSET_3SIGMA = 11.05e-3
 OFFSETS = (channel.OFFSET, channel.OFFSET + CHAIN_OFFSET_3SIGMA)
 RUN_LENGTHS = (16, 32, 64, 128, 256, 512, 1024)
@@ -112,17 +113,22 @@ def transistor_rerun(corner, state, sign):
     raise MeasurementError(f"the transistor rerun gave no settling, see {out.relative_to(ROOT)}")
 
 
-def plot_sensitivity(results, corner, path):
+def plot_sensitivity(results, path):
+    """One panel a parameter, one line a corner; the top of each axis is a burst that never settled"""
     figure, axes = plt.subplots(2, 2, figsize=(7, 5), dpi=100)
     panels = (("tau_fast_ns", "tau_fast (ns)"), ("fast_count", "fast_count (cycles)"),
               ("ramp_scale", "ramp length, relative"), ("offset_mv", "offset (mV)"))
     for axis, (key, label) in zip(axes.flat, panels):
-        x, y = np.array(results[key]).T
-        axis.plot(x, y, "o-")
+        for corner, result in results.items():
+            x, y = np.array(result[key]).T
+            axis.plot(x, y, "o-", label=corner)
         axis.axhline(40, color="tab:red", linewidth=0.8)
+        axis.set_ylim(0, (channel.BURST_WINDOW - loop.PRBS7_PERIOD / 2) * 1e9 + 2)
         axis.set_xlabel(label)
         axis.set_ylabel("settling (ns)")
-    figure.suptitle(f"Model settling of the worst 20 mV burst at {corner}", fontsize=10)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"Model settling of the burst bench's +20 mV burst (state 0x{channel.WORST_STATE:02x})",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -186,7 +192,9 @@ def report(fits, bursts, cid, worst, sensitivity, rerun, command):
     for corner, shifts in cid.items():
         lines += [f"   * - {corner}"] + [f"     - {shifts[length] * 1e3:.3f} mV" for length in RUN_LENGTHS]
     lines += ["", ".. image:: model_cid.png", "", "Sensitivity", "-----------", "",
-              f"The worst 20 mV burst at {corner}, with one parameter moved at a time.", "",
+              f"The burst bench's +20 mV burst (state 0x{channel.WORST_STATE:02x}) at "
+              f"{' and '.join(SENSITIVITY_CORNERS)}, with one parameter moved at a time. tau_fast is moved "
+              "through Gm_fast. A burst drawn at the top of the axis did not settle in its window.", "",
               ".. image:: model_sensitivity.png", ""]
     return "\n".join(lines)
 
@@ -209,11 +217,11 @@ def main():
     print("model study: identical-digit runs", flush=True)
     cid = {corner: cid_shifts(parameters) for corner, parameters in fits.items()}
     print("model study: sensitivities", flush=True)
-    sensitivity = sensitivities(fits[worst[0]], worst[1], worst[2])
+    sensitivity = {corner: sensitivities(fits[corner], channel.WORST_STATE, +1) for corner in SENSITIVITY_CORNERS}
     rerun = None if args.no_transistor else transistor_rerun(worst[0], worst[1], worst[2])
 
     args.out.mkdir(parents=True, exist_ok=True)
-    plot_sensitivity(sensitivity, worst[0], args.out / "model_sensitivity.png")
+    plot_sensitivity(sensitivity, args.out / "model_sensitivity.png")
     plot_cid(cid, args.out / "model_cid.png")
     command = "make model"
     (args.out / "model.rst").write_text(report(fits, bursts, cid, worst, sensitivity, rerun, command))

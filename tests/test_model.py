@@ -147,3 +147,16 @@ def test_missing_run_output_fails(tmp_path):
 def test_parameters_round_trip():
     p = plain()
     assert dataclasses.replace(p).as_dict() == p.as_dict()
+
+
+def test_study_loads_fits_and_orders_run_lengths(tmp_path):
+    from semburst import model_study
+
+    with pytest.raises(MeasurementError):
+        model_study.load(tmp_path)
+    (tmp_path / "parameters.json").write_text(__import__("json").dumps(plain().as_dict()))
+    p = model_study.load(tmp_path)
+    short = loop.run_shift(p, 20e-3, 32, +1)
+    long = loop.run_shift(p, 20e-3, 256, +1)
+    # Drift over identical digits grows with the run, about linearly well below tau_slow
+    assert 4 < long / short < 12

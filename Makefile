@@ -130,6 +130,7 @@ noise-contributors:
 # Model fits at every corner on the extracted core, then its studies, recorded in doc/model.rst
 model: rtl extracted test-packages
 	signoff sim $(CONFIG) model_fit --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model
+	signoff sim signoff/sweeps/model.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model_agreement
 	$(PYTHON) -m semburst.model_study build/model/spec/model_fit --out doc
 
 # Datasheet from the last sign-off run and doc/model_results.json; RUNS="semburst=build/FOLDER" reads another run

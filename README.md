@@ -262,7 +262,7 @@ the fall of bw_switch (boost lag, thermal state, ramp and the control level shif
 | Bench | Corners | What it prints |
 |---|---|---|
 | model_fit | tt in CI, every corner under `make model` | the parameters and the model's tau_fast_ns, tau_slow_ns, settle_ns and cid_shift at 128 and 512 identical digits |
-| model | every corner | the fit again, one transistor burst with the burst bench's bits and sequencer, both settling times, the raw last exits, the wander and settle_error_pct |
+| model | every corner, under `make model` and not in CI (see signoff/pending) | the fit again, one transistor burst with the burst bench's bits and sequencer, both settling times, the raw last exits, the wander and settle_error_pct |
 
 Both settling times are taken from residuals averaged over one PRBS7 period, so that the data's
 wander counts the same in both. The model bench leaves model_burst.png, which overlays both
@@ -270,7 +270,8 @@ residuals, in its run folder. The model misses model_agreement by 112 to 164 % a
 ss_hot and meets it at ff_hot (model bench, extracted core), because it undershoots after
 acquisition. The row is pending, and doc/failures.rst records three attempts.
 
-`make model` fits the model at the four corners on the extracted core, then runs every PRBS7
+`make model` fits the model at the four corners on the extracted core, runs the model bench there
+through signoff/sweeps/model.toml, then runs every PRBS7
 start state of both signs at 20 mV and at 31.05 mV, identical-digit runs of 16 to 1024 digits and
 the sensitivity of settling to tau_fast, fast_count, the ramp's length and the offset, and reruns
 the model's worst 20 mV burst once on transistors. It writes doc/model.rst, doc/model_cid.png,

@@ -356,6 +356,15 @@ Model agreement
 Whole channel and benches
 -------------------------
 
+Whole run past its CPU budget
+  With la_int_boost drawn, a wake-up assist in la_bias, a kicked turn-on of the fast cell and the
+  model bench at four corners, a whole CI run took 37.5 minutes and 255 CPU-minutes against 180,
+  and two operating points failed (offset_dc at tt, mismatch sample 27, and the model's block runs
+  at ss_hot, both "timestep too small" in the transient operating point). By the wall time of its
+  run folders, the burst bench took 70 minutes over four corners against 49 before, the model
+  bench 39, wake 33, offset_dc 33 and power 20. Those circuit changes are held back from this
+  design until the run fits its budget, and the model bench runs under make model only.
+
 Burst bench past its time-out
   With the large-offset burst and the restart added, the burst transient ran over 860 ns and was
   stopped by the bench's 25-minute limit while the machine ran twice as many jobs as cores (burst,

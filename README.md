@@ -32,9 +32,10 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 ## Results
 
 Each figure is the worst over the corners that its row covers, from the whole sign-off run of
-commit 4a7296c in CI's form (`bash .ci/run` in a clean clone with an empty HOME), with la_input,
-la_gain and la_int_gm extracted. That run took 18.1 minutes on 8 cores and 128.4 CPU-minutes of
-user time. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot (2.375 V, 85 C)
+commit 8eacd6e in CI's form (`bash .ci/run` in a clean clone with an empty HOME), with la_input,
+la_gain and la_int_gm extracted. That run took 18.9 minutes on 8 cores and 118.0 CPU-minutes of
+user time, and its three planted faults of signoff/semburst.toml and the layout fault were all
+caught. doc/datasheet.md gives every row of that run, made by `make datasheet` in the same clone. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot (2.375 V, 85 C)
 and ff_hot (2.625 V, 85 C).
 
 | Figure | Limit | Result | Worst corner | Bench, source |
@@ -137,9 +138,9 @@ configuration in signoff/, which includes the sequencer bench, reset test and fl
 
     make test
 
-The run of commit 4a7296c took 18.1 minutes on 8 cores and 128.4 CPU-minutes (the user time of
+The run of commit 8eacd6e took 18.9 minutes on 8 cores and 118.0 CPU-minutes (the user time of
 `time bash .ci/run`), within the 180 CPU-minutes that a 2-core machine allows within CI's 120
-minutes. The burst bench alone took 49 CPU-minutes over the four corners in a separate run of
+minutes. The model agreement bench is not part of it (see signoff/pending). The burst bench alone took 49 CPU-minutes over the four corners in a separate run of
 commit 725f51e.
 
 Longer runs are make targets whose results go into doc/ with the command that made them:

@@ -202,8 +202,10 @@ Review of the first cut
      - The large-offset and restart bursts run inside the burst transient. The channel
        transients run at a relative tolerance of 1e-3, the extracted core's fingers are joined
        into one device each, and the chain offset's samples run on the schematic. The model is
-       a fit bench that runs at tt alone and an agreement bench whose burst starts from the
-       macro's operating point with a wake count of one. Each planted
+       a fit bench that runs at tt alone in CI and an agreement bench whose burst starts from the
+       macro's operating point with a wake count of one. The agreement bench runs under make
+       model and not in CI, because a CI run that held it and the next circuit changes took 255
+       CPU-minutes. Each planted
        fault reruns one short row: model_tau_slow of the model_fit bench at tt for the missing C_I plates,
        level_shifter_no_vddl for the keeper and the sequencer bench for the start level.
      - the CI time in the README

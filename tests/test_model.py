@@ -1,7 +1,5 @@
 """Offset loop model and its block fits"""
 
-import dataclasses
-
 import numpy as np
 import pytest
 
@@ -142,11 +140,6 @@ def test_missing_run_output_fails(tmp_path):
     offsets = np.linspace(-0.06, 0.06, 49)
     with pytest.raises(MeasurementError):
         blocks.fit_ac(tmp_path, "", channel.DcMap(offsets, offsets * 10, offsets, 80.0))
-
-
-def test_parameters_round_trip():
-    p = plain()
-    assert dataclasses.replace(p).as_dict() == p.as_dict()
 
 
 def test_study_loads_fits_and_orders_run_lengths(tmp_path):

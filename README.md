@@ -68,6 +68,15 @@ Rows of the project's own, from the same run:
 | Integrator start-up | 60 ns max | 61.9 ns | ff_hot | int_start, extracted |
 | Supply current settled when clear falls | 64 ns max | not settled, 9.8 to 43.6 % creep in the last 10 ns | ss_cold | wake, extracted |
 
+Two rows of the project's own were added after that run. Their figures come from `signoff sim`
+runs of the memory and threshold benches at the four corners with the core extracted, and both
+rows miss because the gain chain's self-heating is not cut yet.
+
+| Figure | Limit | Result | Worst corner | Bench, source |
+|---|---|---|---|---|
+| Thermal error of the open chain when bw_switch would fall, +-31.05 mV | 0.1 mV max | -1.06 to -1.33 mV | ff_hot | memory, extracted |
+| Threshold shift of the open chain after 128 ones | 1 mV max | -0.98 to -1.20 mV, met at ss_hot only | ff_hot | threshold, extracted |
+
 The sign-off of the drawn core (signoff/core.toml) passes: DRC with no error, LVS matched, the
 three block rows met at every corner (la_input 2.24 V/V at ff_hot, la_gain 16.3 GHz at ss_hot,
 la_int_gm 413 uS at ss_hot), and the planted layout slip caught. The schematic configuration
@@ -239,7 +248,7 @@ burst_start held for 8 cycles, for a whole burst and through wake-up.
 | layout/ | one Magic script for each drawn block, the EXTBlock step and the layout views |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the offset loop model |
-| benches/ | ngspice decks, the Python command benches burst, wake, jitter, model_fit and model, and the sweep |
+| benches/ | ngspice decks, the threshold bench's data and its generator, the Python command benches burst, wake, jitter, model_fit and model, and the sweep |
 | semburst/ | measurement code used by the command benches, the model's block runs and studies, the finger join, the plots, the datasheet and make sim's runner |
 | tests/ | pytest tests of the measurements, the sequencer bench and reset test, cases and faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |

@@ -24,7 +24,7 @@ Cload_n outn 0 20f
 
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .save i(Vvcc) i(Vvddl) v(vcc) v(vddl)
 .control
 * Start from zero state, because the operating point of the whole macro needs a transient

@@ -164,7 +164,7 @@ AC_CONTROL = ("\n.option method=gear reltol=1e-4\n.control\n" + _mode_control(0)
               + ".endc\n.end\n")
 
 TRAN_CONTROL = """
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 tran 50p {t_end:.4e}
 let vin = v(inp) - v(inn)

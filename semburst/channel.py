@@ -30,6 +30,11 @@ TSTEP = 40e-12
 # Relative tolerance of the channel transients. Against 1e-4 it moved vint by 0.1 mV at most (0.01 mV
 # at the input) in a 20 mV burst at tt, and the run took half the time.
 RELTOL = 1e-3
+
+# Solver of the channel transients. KLU took 23 % less CPU than the default sparse solver over the
+# data window of a 20 mV burst (burst_single at tt, extracted, three repeats) and wrote the same
+# figures, with vint within 0.1 uV. It breaks .noise, so it stays off the noise decks.
+SOLVER = "klu"
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -223,7 +228,7 @@ Cw_pd pd 0 20f
 
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 
-.option method=gear reltol={RELTOL}
+.option method=gear reltol={RELTOL} {SOLVER}
 .save v(outp) v(outn) v(xdut.vintp) v(xdut.vintn) v(clear) v(bw_switch) v(start_mac) i(Vvcc)
 .control
 tran {tstep:.3e} {t_end:.6e}{'' if from_op else ' uic'}
@@ -378,7 +383,7 @@ Vclear clear 0 0
 Vbw bw_switch 0 0
 Vpd pd 0 0
 Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
-.option method=gear reltol={RELTOL}
+.option method=gear reltol={RELTOL} {SOLVER}
 .save v(outp) v(outn)
 .control
 tran {tstep:.3e} {t_end:.6e} uic

@@ -32,6 +32,8 @@ GROUPS = {
         "model_tau_slow", "gm_linearity", "r_vint", "vint_common_mode", "fast_cell_ramp", "cmfb_margin_fast", "cmfb_margin_slow",
         "cmfb_margin_clear", "boost_current", "boost_dead_zone", "boost_off", "int_gm_measures",
         "int_cmfb_measures", "int_tau_measures", "int_boost_measures"],
+    "Thermal memory": [
+        "threshold_cid", "memory_thermal", "threshold_measures", "memory_measures"],
     "Wake-up and power": [
         "wake_up", "active_power", "power_down_current", "bias_startup", "bias_wake", "bias_power_down",
         "bandgap_margin", "supply_wake", "supply_creep", "burst_after_wake", "integrator_start",

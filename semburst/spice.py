@@ -32,12 +32,26 @@ def run(deck_text, folder, name, timeout_minutes=38):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout_minutes * 60)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if any(word in line.lower() for word in ERROR_WORDS) and "errors = " not in line.lower()
-           and not line.lower().startswith("warning")]
+    bad = error_lines(text)
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {deck.name}: " + (bad[0] if bad else f"exit {result.returncode}"))
     return text
+
+
+def error_lines(text):
+    """Lines of an ngspice log that report an error.
+
+    A warning can be written into the middle of another line (an OSDI model's debug output), so
+    only the text ahead of the word warning is searched.
+    """
+    bad = []
+    for line in text.splitlines():
+        head = line.lower().split("warning")[0]
+        if "errors = " in head:
+            continue
+        if any(word in head for word in ERROR_WORDS):
+            bad.append(line)
+    return bad
 
 
 def read_table(path, columns):

@@ -9,7 +9,13 @@ Vbw bw_switch 0 0
 Vpd pd 0 0
 
 * TIA model with the burst's offset
-Voff drive 0 DC 31.05m AC 1
+* shape brings the offset in over 1 ns at the start of the transient, so that the transient starts
+* from the balanced chain, whose operating point converges. Its DC value of 1 holds the offset for
+* the sweeps, and is set to 0 before the transient. Vgain adds a 1 mV step at the end, from which the chain's gain is read.
+Voff offset 0 DC 31.05m
+Vshape shape 0 DC 1 PWL(0 0 1n 0 2n 1)
+Vgain gain_step 0 DC 0 PWL(0 0 92n 0 92.03n 1m)
+Bdrive drive 0 V=v(offset)*v(shape)+v(gain_step)
 Btia_p tia_p 0 V={vcm_in}+v(drive)
 Btia_n tia_n 0 V={vcm_in}-v(drive)
 Rtia_p tia_p inp 50
@@ -21,14 +27,16 @@ Cload_p outp 0 20f
 Cload_n outn 0 20f
 
 * vint drive, loop closed or open
-* With close at 1 the injection gates follow the integrator, which gives the closed-loop operating
-* point and so vint's common mode. With close at 0 they take cm plus or minus half of vd, and vd
-* is applied only once gate rises, which is the step at 30 ns. gate's DC value is set to 0 before
-* the transient, because ngspice takes a source's DC value, not its PWL, for the operating point.
-Vclose close 0 DC 1
+* With close at 1 the injection gates follow the integrator, which gives the closed-loop state and
+* so vint's common mode and map value. close opens the loop 0.5 ns into each transient, whose
+* operating point is then the closed loop at zero offset, the one operating point of the macro
+* that converged at every corner. With close at 0 they take cm plus or minus half of vd, and
+* vd is applied only once gate rises, which is the step at 52 ns. ngspice takes a source's DC
+* value, not its PWL, for the transient's operating point, so shape and gate are set to 0 first.
+Vclose close 0 DC 1 PWL(0 1 0.5n 1 0.6n 0)
 Vcm cm 0 DC 1.6
 Vvd vd 0 DC 0
-Vgate gate 0 DC 1 PWL(0 0 30n 0 31n 1 70n 1)
+Vgate gate 0 DC 1 PWL(0 0 52n 0 53n 1)
 Binj_p vinjp 0 V=v(close)*v(vgmp)+(1-v(close))*(v(cm)+v(vd)*v(gate)/2)
 Binj_n vinjn 0 V=v(close)*v(vgmn)+(1-v(close))*(v(cm)-v(vd)*v(gate)/2)
 
@@ -41,11 +49,10 @@ Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 vgmp vgmn vinjp vinjn sembu
 
 .option method=gear reltol=1e-4 noinit klu
 .control
-save outp outn inp inn vgmp vgmn vd xdut.bw xdut.clr xdut.pd_h
+save outp outn inp inn vgmp vgmn xdut.bw xdut.clr xdut.pd_h
 let failures = 0
 let level = 0
 let cm_closed = 0
-let vd_closed = 0
 let vd_map = 0
 let gain = 0
 let at_five = 0
@@ -63,18 +70,19 @@ let bw_pos = 0
 let bw_neg = 0
 let end_pos = 0
 let end_neg = 0
-let t_step = 30n
-let t_end = 70n
+let t_step = 52n
+let t_end = 92n
+let t_gain = 92n
 
 * Read the error where bw_switch would fall, 28.8 ns after clear, less the acquisition time t_acq
 * that the vint step stands in for. 13 ns is the time from clear falling until the residual of a
 * 31.05 mV burst first came within 4 mV, 12.95 ns rounded up (burst_single, ss_hot, PRBS7 state
 * 0x0f, positive, extracted core). Both readings count from the start of the step's 1 ns edge.
+* The chain is held limited for 50 ns before the step, which is 4.5 thermal time constants.
 let t_acq = 13n
 let t_bw = t_step + 28.8n - t_acq
 let t_five = t_step + 5n
 
-* find the DC map at each sign
 let pass = 0
 while pass < 2
   if pass = 0
@@ -82,30 +90,20 @@ while pass < 2
   else
     let level = -31.05m
   end
+  * start each analysis from a fresh state
+  * An operating point that starts from the last analysis's solution failed to converge at some
+  * corners, while every fresh one did.
+  reset
   alter Voff dc = $&level
-  alter Vclose dc = 1
-  alter Vvd dc = 0
-  alter Vgate dc = 1
 
-  * take vint's closed-loop common mode and state
-  op
-  let cm_closed = (v(vgmp) + v(vgmn))/2
-  let vd_closed = v(vgmp) - v(vgmn)
-  alter Vcm dc = $&cm_closed
-  alter Vclose dc = 0
-
-  * sweep vd about the closed-loop state to the output's null
-  let vd_from = vd_closed - 2m
-  let vd_to = vd_closed + 2m
-  dc Vvd $&vd_from $&vd_to 0.2m
-  let vout = v(outp) - v(outn)
-  let vd_sweep = v(vd)
-  let vd_map = -1e30
-  meas dc vd_map find vd_sweep when vout=0
-  if vd_map < -1e29
-    let failures = failures + 1
-    let vd_map = vd_closed
-  end
+  * take vint's map value and common mode from the closed loop
+  * A sweep of the offset up from zero carries each point's solution to the next, where a bare
+  * operating point at the offset and the open chain's operating points failed to converge at some
+  * corners. The closed loop in payload mode is the burst bench's DC map.
+  let sweep_step = level/10
+  dc Voff 0 $&level $&sweep_step
+  let cm_closed = (v(vgmp)[10] + v(vgmn)[10])/2
+  let vd_map = v(vgmp)[10] - v(vgmn)[10]
 
   * check that the control pins are still low inside the macro
   * An operating point that stalls can leave a latch of la_ls set, which would change the mode.
@@ -114,52 +112,44 @@ while pass < 2
     let failures = failures + 1
   end
 
-  * take the chain's gain at the null
-  * The gain is read at 100 MHz, above the thermal corner, because the error is read with the heat
-  * frozen. The DC slope holds the thermal feedback (122 V/V at tt against 82 V/V), and ngspice's ac
-  * disagrees with both DC and transient below the corner (60 V/V at 1 kHz).
-  alter Vvd dc = $&vd_map
-  let gain = 0
-  ac lin 1 100meg 100meg
-  let gain = abs((v(outp) - v(outn))/(v(inp) - v(inn)))
-  if gain <= 0
-    let failures = failures + 1
-    let gain = 1
-  end
-  if pass = 0
-    let cm_pos = cm_closed
-    let map_pos = vd_map
-    let gain_pos = gain
-  else
-    let cm_neg = cm_closed
-    let map_neg = vd_map
-    let gain_neg = gain
-  end
-  let pass = pass + 1
-end
-
-* step vint from zero to its map value at each sign
-let pass = 0
-while pass < 2
-  if pass = 0
-    let level = 31.05m
-    let cm_closed = cm_pos
-    let vd_map = map_pos
-    let gain = gain_pos
-  else
-    let level = -31.05m
-    let cm_closed = cm_neg
-    let vd_map = map_neg
-    let gain = gain_neg
-  end
+  * hold the open chain limited, then step vint from zero to its map value
+  reset
   alter Voff dc = $&level
   alter Vcm dc = $&cm_closed
   alter Vvd dc = $&vd_map
-  alter Vclose dc = 0
+  alter Vshape dc = 0
   alter Vgate dc = 0
-  tran 0.1n $&t_end 0 0.2n
+  let t_stop = t_gain + 1n
+  tran 0.1n $&t_stop 0 0.2n
 
-  let error_mv = 1000*(v(outp) - v(outn))/gain
+  * take the chain's gain from the 1 mV step, less the drift of the nanosecond before it
+  * The gain is read over 1 ns, with the heat frozen, as the burst bench reads it at 100 MHz.
+  let vout = v(outp) - v(outn)
+  let vin = v(inp) - v(inn)
+  let t_before = t_gain - 1n
+  let t_after = t_gain + 1n
+  let out_before = -1e30
+  let out_at = -1e30
+  let out_after = -1e30
+  let in_at = -1e30
+  let in_after = -1e30
+  meas tran out_before find vout at=$&t_before
+  meas tran out_at find vout at=$&t_gain
+  meas tran out_after find vout at=$&t_after
+  meas tran in_at find vin at=$&t_gain
+  meas tran in_after find vin at=$&t_after
+  let gain = ((out_after - out_at) - (out_at - out_before))/(in_after - in_at)
+  if out_before < -1e29 | out_at < -1e29 | out_after < -1e29 | in_at < -1e29 | in_after < -1e29
+    let failures = failures + 1
+    let gain = 1
+  end
+  if gain < 10
+    let failures = failures + 1
+    let gain = 1
+  end
+
+  * read the input-referred error after the step
+  let error_mv = 1000*vout/gain
   let at_five = -1e30
   meas tran at_five find error_mv at=$&t_five
   let at_bw = -1e30
@@ -181,10 +171,16 @@ while pass < 2
   end
 
   if pass = 0
+    let cm_pos = cm_closed
+    let map_pos = vd_map
+    let gain_pos = gain
     let five_pos = at_five
     let bw_pos = at_bw
     let end_pos = at_end
   else
+    let cm_neg = cm_closed
+    let map_neg = vd_map
+    let gain_neg = gain
     let five_neg = at_five
     let bw_neg = at_bw
     let end_neg = at_end

@@ -10,7 +10,7 @@ OUTPUT = Path(__file__).resolve().parent / "threshold_data.spice"
 BIT = 100e-12
 EDGE = 30e-12
 LEVEL = 5e-3
-START = 1e-9
+START = 5e-9
 RAMP = 1e-9
 TAIL = 0.5e-9
 RUN_BITS = 128
@@ -31,19 +31,29 @@ def patterns(state=STATE):
     return with_run, without_run
 
 
-def points(bits):
+def points(bits, start=START):
     """PWL points of the data, zero before the bits, then a ramp from +LEVEL to -LEVEL after them."""
     level = [LEVEL if bit else -LEVEL for bit in bits]
-    wave = [(0.0, 0.0), (START - EDGE / 2, 0.0), (START + EDGE / 2, level[0])]
+    wave = [(0.0, 0.0), (start - EDGE / 2, 0.0), (start + EDGE / 2, level[0])]
     for index in range(1, len(bits)):
         if level[index] != level[index - 1]:
-            edge = START + index * BIT
+            edge = start + index * BIT
             wave += [(edge - EDGE / 2, level[index - 1]), (edge + EDGE / 2, level[index])]
-    ramp = START + len(bits) * BIT
+    ramp = start + len(bits) * BIT
     if level[-1] != LEVEL:
         raise ValueError("the ramp must start from a one")
     wave += [(ramp, LEVEL), (ramp + RAMP, -LEVEL), (ramp + RAMP + TAIL, -LEVEL)]
     return wave
+
+
+def starts():
+    """Start of the pattern with the run and of the one without it.
+
+    The shorter pattern starts later, so that both ramps fall at one time after the offset is
+    brought in, and the input stage's own heating by the offset is the same at both.
+    """
+    with_run, without_run = patterns()
+    return START, START + (len(with_run) - len(without_run)) * BIT
 
 
 def source(name, node, wave):
@@ -60,9 +70,10 @@ def render():
     notes = []
     for name, node, bits, label in [("Vdata_run", "data_run", with_run, "PRBS7 then 128 ones"),
                                     ("Vdata_plain", "data_plain", without_run, "PRBS7 ending in a lone one")]:
-        ramp = START + len(bits) * BIT
+        start = starts()[name == "Vdata_plain"]
+        ramp = start + len(bits) * BIT
         lines += ["", f"* {label}, ramp from {ramp * 1e9:.1f} ns to {(ramp + RAMP) * 1e9:.1f} ns",
-                  source(name, node, points(bits))]
+                  source(name, node, points(bits, start))]
         notes.append(f"{name}: {len(bits)} bits, ramp at {ramp * 1e9:.1f} ns")
     return "\n".join(lines) + "\n", notes
 

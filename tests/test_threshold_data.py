@@ -25,15 +25,21 @@ def test_run_and_lone_one_before_the_ramp():
 
 def test_ramps_sit_where_the_deck_reads_them():
     deck = (BENCHES / "threshold.sp").read_text()
-    for bits, start in zip(threshold_data.patterns(), (26.5e-9, 13.8e-9)):
-        wave = threshold_data.points(bits)
-        assert f"let t_ramp = {start * 1e9:.1f}n" in deck
-        assert wave[-3] == (pytest.approx(start), 5e-3)
-        assert wave[-2] == (pytest.approx(start + 1e-9), -5e-3)
+    assert "let t_ramp = 30.5n" in deck
+    for bits, start in zip(threshold_data.patterns(), threshold_data.starts()):
+        wave = threshold_data.points(bits, start)
+        assert wave[-3] == (pytest.approx(30.5e-9), 5e-3)
+        assert wave[-2] == (pytest.approx(31.5e-9), -5e-3)
+
+
+def test_the_shorter_pattern_starts_later_by_its_missing_bits():
+    first, second = threshold_data.starts()
+    assert first == pytest.approx(5e-9)
+    assert second - first == pytest.approx(127 * 100e-12)
 
 
 def test_edges_are_30_ps_about_the_bit_boundary():
-    wave = threshold_data.points([1, 0, 1, 1])
+    wave = threshold_data.points([1, 0, 1, 1], start=1e-9)
     assert wave[3:7] == [(pytest.approx(1.085e-9), 5e-3), (pytest.approx(1.115e-9), -5e-3),
                          (pytest.approx(1.185e-9), -5e-3), (pytest.approx(1.215e-9), 5e-3)]
 

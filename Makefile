@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views extracted drc lvs pex sweep crossings noise-contributors datasheet clean sim-packages test-packages klayout-module
+.PHONY: all rtl sim corners mc logic flow plots seq-bench seq-reset test unit signoff model layout layout-views extracted drc lvs pex sweep crossings noise-contributors thermal datasheet clean sim-packages test-packages klayout-module
 
 all: rtl
 
@@ -121,6 +121,11 @@ CROSSING_BENCHES := ls startup bias_loop int_gm int_cmfb int_tau int_start int_b
 crossings: rtl extracted
 	signoff sim signoff/sweeps/sweep.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings
 	{ echo "# Crossed corners"; echo; echo "Block benches at the crossings of process, supply, temperature and passives, on the schematic. Made by \`make crossings\`."; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
+
+# Memory and threshold benches with self-heating off block by block, extracted core
+THERMAL_CORNER ?= ss_hot
+thermal: rtl extracted
+	$(PYTHON) -m semburst.thermal --corner $(THERMAL_CORNER) --record doc/thermal_$(THERMAL_CORNER).rst
 
 # Largest noise contributors at tt, schematic
 noise-contributors:

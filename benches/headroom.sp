@@ -41,7 +41,6 @@ Csense_n outn 0 30f
 .save v(inp) v(inn) v(outp) v(outn) v(vcc) i(vmeter)
 .save v(in_outp) v(in_outn) v(g1_outp) v(g1_outn) v(g2_outp) v(g2_outn)
 .save v(xinput.emit_p) v(xinput.emit_n) v(xdriver.emit_p) v(xdriver.emit_n)
-.save v(xdriver.casc_p) v(xdriver.casc_n)
 .save v(xg1.coll_p) v(xg1.coll_n) v(xg1.emit_p1) v(xg1.emit_n1)
 .save v(xg2.coll_p) v(xg2.coll_n) v(xg2.emit_p1) v(xg2.emit_n1)
 
@@ -124,22 +123,20 @@ foreach offset 0 0.02 -0.02
   let vce_low_z[1] = v(in_outp) - v(xinput.emit_n)
   let vce_low_z[2] = v(xg2.coll_n) - v(xg2.emit_p1)
   let vce_low_z[3] = v(xg2.coll_p) - v(xg2.emit_n1)
-  let vce_low_z[4] = v(xdriver.casc_n) - v(xdriver.emit_p)
-  let vce_low_z[5] = v(xdriver.casc_p) - v(xdriver.emit_n)
+  let vce_low_z[4] = v(outn) - v(xdriver.emit_p)
+  let vce_low_z[5] = v(outp) - v(xdriver.emit_n)
 
-* collector-emitter voltages, bases fed through load resistors or the cascode bias
-  let vce_high_z = vector(8)
+* collector-emitter voltages, bases fed through load resistors
+  let vce_high_z = vector(6)
   let vce_high_z[0] = v(xg1.coll_n) - v(xg1.emit_p1)
   let vce_high_z[1] = v(xg1.coll_p) - v(xg1.emit_n1)
   let vce_high_z[2] = v(vcc) - v(g1_outp)
   let vce_high_z[3] = v(vcc) - v(g1_outn)
   let vce_high_z[4] = v(vcc) - v(g2_outp)
   let vce_high_z[5] = v(vcc) - v(g2_outn)
-  let vce_high_z[6] = v(outn) - v(xdriver.casc_n)
-  let vce_high_z[7] = v(outp) - v(xdriver.casc_p)
   echo "state $offset: VCE (mV): input p, n, g2 p, n, driver p, n"
   print vce_low_z * 1000
-  echo "state $offset: VCE (mV): g1 p, n, followers g1 p, n, g2 p, n, driver cascodes p, n"
+  echo "state $offset: VCE (mV): g1 p, n, followers g1 p, n, g2 p, n"
   print vce_high_z * 1000
 
 * input pair collector-base voltage

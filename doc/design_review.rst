@@ -221,3 +221,88 @@ Review of the first cut
      - Every HBT of la_input and la_gain is written in the schematic as the single-emitter
        instances that the layout draws.
      - lvs of la_input and la_gain; residual_offset and chain_offset after the change
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-22
+     - Self-heating doubles the settling time at the worst corner: the 31.05 mV burst did not
+       settle in its window at ss_hot, and settled in 34.9 ns with selft=0 on every HBT.
+     - high
+     - Attributed to g1 and g2 in about equal shares (doc/thermal.rst). Three cuts of the memory
+       were tried and none was taken (the failure notes, Thermal memory). A cascode on the gain
+       stages does not fit, because g1's input sits one load drop below vcc and the input pair's
+       collector-base voltage leaves no room to move it.
+     - memory bench, row memory_thermal, listed in signoff/pending; burst_large_offset
+   * - DR-23
+     - The fast loop's null moves with the offset, -0.74 mV at 31.05 mV without self-heating.
+     - medium
+     - The preamble null is measured against the payload DC map at +-31.05 mV in offset_dc.
+     - row large_null_shift; burst_large_offset
+   * - DR-24
+     - The locked model agreement row is not run in CI.
+     - high
+     - Not done in this design step. The model's thermal states come first.
+     - model_agreement, listed in signoff/pending
+   * - DR-25
+     - CI's CPU time depends on the machine.
+     - medium
+     - The channel, power and block transients run on KLU, which took 23 % less CPU over a burst's
+       data window with the same figures (burst_single, tt, three repeats). The README gives the
+       CPU time of the run that lands.
+     - the README's CI figures
+   * - DR-26
+     - Two VCE rows sit on their limits.
+     - low
+     - The gain stages did not change, so both rows stand as before: 1368 mV against 1400 mV and
+       1964 mV against 2000 mV at ss_cold (headroom, schematic).
+     - vce_high_impedance_base and vce_low_impedance_base
+   * - DR-27
+     - supply_wake prints the clear time when the supply has not settled.
+     - low
+     - Not changed in this design step.
+     - supply_wake and supply_creep, listed in signoff/pending
+   * - DR-28
+     - The burst bench's PRBS7 state is not the worst.
+     - medium
+     - Not swept again in this design step.
+     - doc/sweeps.rst; burst_settling
+   * - DR-29
+     - Self-heating moves the threshold after identical digits, and cid_shift_mv cannot see it.
+     - high
+     - The threshold bench measures it with the loop open: -0.99 to -1.21 mV (threshold,
+       extracted). g2, the driver, g1 and la_input carry it, in that order. A cascoded driver met
+       the row at every corner but left the macro's operating points unsolved, and was not taken
+       (the failure notes, Thermal memory).
+     - threshold bench, row threshold_cid, listed in signoff/pending
+   * - DR-30
+     - The thermal budget did not fit inside the band.
+     - high
+     - One joint budget for the 31.05 mV burst: 0.6 mV, the thermal part 0.1 mV and the large-offset
+       null 0.1 mV. The thermal part is about ten times over.
+     - rows memory_thermal and large_null_shift; burst_large_offset
+   * - DR-31
+     - An open-loop input step measures la_input's memory, which a burst does not have.
+     - medium
+     - The memory bench holds the input at +-31.05 mV and steps vint from zero to its map value.
+     - memory bench
+   * - DR-32
+     - A cascode cannot hold g1's pair near 0.5 V.
+     - medium
+     - No cascode on the gain stages. A cascode fits the driver, whose input sits two VBE below
+       vcc, and was tried for the threshold shift (DR-29).
+     - headroom rows
+   * - DR-33
+     - A CPU-minute figure cannot show that a 2-core machine finishes in time.
+     - medium
+     - Not measured in this design step.
+     - the README's CI figures

@@ -322,6 +322,71 @@ Gain stage bandwidth after extraction
   follower tails. The Metal2 on the tails' source strips was removed and the buses narrowed,
   which halved the output capacitance to vss.
 
+Thermal memory
+--------------
+
+Self-heating memory of the gain stages
+  While a burst's offset limits the chain, the driven side of each limiting pair carries the
+  whole tail and its partner none, so their junctions part by several kelvin and the VBE
+  difference recovers slowly after the loop reaches its null. The loop tracks it as input offset,
+  and the 31.05 mV burst ended its fast window at -1.83 mV and never settled in its window
+  (burst_single, ss_hot, PRBS7 state 0x0f, extracted). With selft=0 on g1 alone it left -1.32 mV,
+  on g2 alone -1.30 mV and on both -0.78 mV (scratch copies of the extracted la_gain), so the two
+  stages carry about equal shares and la_input, the driver and the bias almost none. The memory
+  recovers more slowly than the kit's 5 ns: one npn13G2 stepped from 1 mA to 0.2 mA at 1.5 V
+  was 12.0 mV from its final VBE after 0.2 ns, 5.0 mV after 10 ns and 2.0 mV after 20 ns
+  (scratch deck, ss_hot), about 11 ns. The memory bench holds the open chain at +-31.05 mV and
+  steps vint to its map value, and its first version read 1.25 mV (tt) to 1.06 mV (ss_hot) where
+  bw_switch would fall (memory, extracted). Three cuts were tried, none taken (open chain at ss_hot with la_gain or la_input as
+  schematics, error 5 ns and 14 ns after the vint step, DC gain):
+
+  1. Eight units a side in la_gain at 0.25 mA each: 1.43 to 0.71 mV and 0.79 to 0.37 mV, but
+     la_gain fell from 23.5 to 15.1 GHz and the chain from 13.5 to 5.96 GHz (core_gain and ac,
+     ss_hot), and the preamble margin to 53 degrees at ff_hot (loop). The extra collector and
+     base capacitance of the kit's fixed cell costs more bandwidth than the stage has.
+  2. More gain ahead of g1: la_input's degeneration halved, la_gain's raised to keep the chain's
+     gain, and la_input's peaking cap doubled: 1.43 to 1.07 mV and 0.79 to 0.56 mV, and the
+     31.05 mV burst's residual when bw_switch falls from -1.79 to -1.17 mV (burst_single, ss_hot,
+     schematic). Its residual at the window's end went from -1.07 to -1.71 mV, and the chain
+     fell to 11.1 GHz (ac, ss_hot, schematic). The cause of the larger end residual was not
+     measured.
+  3. A faster acquisition, with the boost's push and pull mirrors doubled: the 31.05 mV burst
+     left -2.23 mV when bw_switch fell against -1.83 mV, and -1.11 mV at its window's end against
+     -1.05 mV (burst_single, ss_hot, extracted). The faster slew overshoots further into the
+     thermal offset.
+
+  The memory follows the current per emitter and the VCE of the limiting pairs (g1 about 0.9 V,
+  g2 about 1.5 V). A cascode would cut it, but g1's bases sit one load drop below vcc and the
+  input pair's collector-base voltage is only 65 mV at ss_hot (headroom), so g1's input cannot
+  move down to make room. memory_thermal stays pending.
+
+Threshold shift after identical digits
+  The threshold bench (loop open, vint at its map value for +20 mV, a ramp through the null after
+  128 ones against one after a lone one) read -1.17 mV at tt and -0.98 to -1.20 mV over the
+  corners, against the specification's 1 mV, in the direction that favours the run (threshold,
+  extracted). With selft=0 block by block it read -0.84 mV without the driver's heating, -0.92 mV
+  without g1's, -0.74 mV without g2's and -1.09 mV without la_input's (threshold, tt, scratch
+  copies). The driver's pair switches its whole 12 mA at about 1.6 V of VCE. A cascode on it,
+  with its base near 0.4 V below vcc (taken from the output common mode through 3 kohm a side and
+  pulled down by 20 kohm to the tail) and twelve emitters in the pair, gave -0.76 to -0.97 mV at
+  every corner (threshold, extracted), and restarted the ss_cold burst in 39.3 ns against 42.2 ns
+  (burst, extracted). It was not taken, because the macro's operating points then failed in
+  offset_dc (28 of 30 samples at tt), loop (ss_cold), noise (tt) and model_fit (tt), with
+  'timestep too small' in ngspice's transient operating point. A ramp of the supplies inside that
+  operating point (optran with a 1 us ramp) solved offset_dc and loop at tt and ss_cold, but the
+  whole set of rows was not rerun with it. The preamble margin fell from 72.5 to 69.0 degrees at
+  tt with the cascode (loop, extracted), and ff_hot was not run. threshold_cid stays pending with
+  -1.18 mV (tt), -1.16 mV (ss_cold), -0.99 mV (ss_hot) and -1.21 mV (ff_hot) (threshold,
+  extracted).
+
+Open-chain operating points
+  The memory and threshold benches first found their states from a bare operating point at the
+  offset and from operating points of the open chain. With the cascoded driver above these failed
+  to converge at one or two corners in each run. Each bench now finds vint's map value from a closed-loop sweep of the
+  offset up from zero, and starts each transient fresh from the closed loop at zero offset, which
+  opens 0.5 ns in. A transient at a relative tolerance of 1e-3 failed its operating point at
+  ss_hot, so they run at 1e-4.
+
 Offset loop model
 -----------------
 

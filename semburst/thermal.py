@@ -96,7 +96,10 @@ def table(bench, corner, rows):
     lines += [f"     - {head}" for head in heads]
     for name, values in rows:
         lines.append(f"   * - {name}")
-        lines += [f"     - {value:+.3f}" for value in values]
+        if isinstance(values, str):
+            lines += [f"     - failed: {values}", "     -", "     -"]
+        else:
+            lines += [f"     - {value:+.3f}" for value in values]
     return "\n".join(lines)
 
 
@@ -110,9 +113,14 @@ def main():
 
     base = args.out / "signoff"
     print(f"thermal: memory and threshold benches at {args.corner} through signoff", flush=True)
+    # signoff exits non-zero when a row misses, as memory_thermal does, so its run folders are
+    # checked instead: each case below fails on a missing deck or a failed measure.
     command = ["signoff", "sim", "signoff/semburst.toml", *BENCHES, "--corner", args.corner, "--out", str(base)]
-    if subprocess.run(command, cwd=ROOT).returncode != 0:
-        raise MeasurementError("the signoff run of the benches failed")
+    subprocess.run(command, cwd=ROOT)
+    for bench in BENCHES:
+        for name in ("run.sp", "cells.spice"):
+            if not (base / "spec" / bench / args.corner / name).exists():
+                raise MeasurementError(f"the signoff run left no {name} for {bench}")
 
     jobs = [(bench, name, blocks) for bench in BENCHES for name, blocks in CASES]
     results = {}
@@ -121,17 +129,24 @@ def main():
                    for bench, name, blocks in jobs}
         for future in concurrent.futures.as_completed(futures):
             bench, name = futures[future]
-            results[bench, name] = future.result()
-            print(f"thermal: {bench}, {name}: {results[bench, name][-1]:+.3f} mV", flush=True)
+            try:
+                results[bench, name] = future.result()
+                print(f"thermal: {bench}, {name}: {results[bench, name][-1]:+.3f} mV", flush=True)
+            except MeasurementError as error:
+                results[bench, name] = str(error)
+                print(f"thermal: {bench}, {name}: failed, {error}", flush=True)
 
     text = "\n\n".join(table(bench, args.corner, [(name, results[bench, name]) for name, _ in CASES])
                        for bench in BENCHES)
+    failed = [key for key, value in results.items() if isinstance(value, str)]
+    if failed:
+        text += f"\n\n{len(failed)} of {len(results)} runs failed and are listed above as failed."
     print(text)
     if args.record:
         made = f"python3 -m semburst.thermal --corner {args.corner} --record {args.record}"
         args.record.write_text(f".. Written by semburst/thermal.py: ``{made}``\n\n{text}\n")
         print(f"thermal: wrote {args.record}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -58,3 +58,9 @@ def test_a_failed_measure_or_missing_figure_fails():
         thermal.figures("threshold_shift_mv = -0.9\nmeas_failures = 0\n", "threshold")
     with pytest.raises(MeasurementError):
         thermal.figures("", "threshold")
+
+
+def test_a_failed_case_is_listed_in_the_table():
+    text = thermal.table("memory", "tt", [("as designed", [2.0, 1.0, 1.0]), ("g2", "memory g2: Error")])
+    assert "     - failed: memory g2: Error" in text
+    assert "     - +1.000" in text

@@ -68,14 +68,16 @@ Rows of the project's own, from the same run:
 | Integrator start-up | 60 ns max | 61.9 ns | ff_hot | int_start, extracted |
 | Supply current settled when clear falls | 64 ns max | not settled, 9.8 to 43.6 % creep in the last 10 ns | ss_cold | wake, extracted |
 
-Two rows of the project's own were added after that run. Their figures come from `signoff sim`
-runs of the memory and threshold benches at the four corners with the core extracted, and both
-rows miss because the gain chain's self-heating is not cut yet.
+Two rows of the project's own measure the gain chain's self-heating with the loop opened at vint
+(doc/thermal.rst). Their figures come from `signoff sim signoff/semburst.toml memory threshold`
+at the four corners with the core extracted, and both rows miss, because the limiting stages
+switch their whole tails: g1 and g2 at 0.5 mA an emitter and 0.9 to 1.5 V of VCE, and the driver
+at 12 mA and 1.6 V. The cuts that were tried are in doc/failures.rst under Thermal memory.
 
 | Figure | Limit | Result | Worst corner | Bench, source |
 |---|---|---|---|---|
-| Thermal error of the open chain when bw_switch would fall, +-31.05 mV | 0.1 mV max | -1.06 to -1.33 mV | ff_hot | memory, extracted |
-| Threshold shift of the open chain after 128 ones | 1 mV max | -0.98 to -1.20 mV, met at ss_hot only | ff_hot | threshold, extracted |
+| Thermal error of the open chain when bw_switch would fall, +-31.05 mV | 0.1 mV max | 1.02 to 1.28 mV | ff_hot | memory, extracted |
+| Threshold shift of the open chain after 128 ones | 1 mV max | -0.99 to -1.21 mV, met at ss_hot only | ff_hot | threshold, extracted |
 
 The sign-off of the drawn core (signoff/core.toml) passes: DRC with no error, LVS matched, the
 three block rows met at every corner (la_input 2.24 V/V at ff_hot, la_gain 16.3 GHz at ss_hot,
@@ -159,6 +161,7 @@ Longer runs are make targets whose results go into doc/ with the command that ma
 | `make sweep` | the burst at 16 PRBS7 start states and both signs, at tt and ss_hot | doc/sweeps.rst |
 | `make crossings` | every block bench at the crossed corners of process, supply, temperature and passives | doc/crossings.md |
 | `make noise-contributors` | each device's integrated output noise at tt | doc/noise_contributors.rst |
+| `make thermal` | the memory and threshold benches with self-heating off block by block, at THERMAL_CORNER (ss_hot) | doc/thermal_ss_hot.rst |
 | `make model` | the model's fits at every corner and its studies | doc/model.rst |
 | `make mc` | offset_dc over 300 seeds | the terminal |
 

@@ -246,7 +246,11 @@ Review of the drawn core
    * - DR-23
      - The fast loop's null moves with the offset, -0.74 mV at 31.05 mV without self-heating.
      - medium
-     - The preamble null is measured against the payload DC map at +-31.05 mV in offset_dc.
+     - The preamble null is measured against the payload DC map at +-31.05 mV in offset_dc. It
+       was 0.377 mV at ss_hot, from vint's common mode, which each common-mode loop took from the
+       higher side. Each side now has its own sense pair, and the shift is 0.003 to 0.018 mV
+       (offset_dc, extracted). The data's part at the fast loop's equilibrium was under 0.11 mV
+       (the failure notes, Null shift at large offsets).
      - row large_null_shift; burst_large_offset
    * - DR-24
      - The locked model agreement row is not run in CI.

@@ -64,7 +64,18 @@ The open chain, block by block
 
 ``make thermal`` runs the memory and threshold benches through signoff at one corner, then reruns
 their decks with selft=0 on the HBTs of the named blocks (semburst/thermal.py). It writes
-doc/thermal_ss_hot.rst, whose tables are the reference for this section.
+doc/thermal_ss_hot.rst. Its last run was made on the design before the common-mode change of
+la_int_gm for the null at large offsets, with the core extracted, and three of its fourteen runs
+(g2 alone, and g1 with g2 in the threshold bench) failed to find their operating point and are
+listed as failed.
+
+In the memory bench at ss_hot, g1 carries most of the error where bw_switch would fall: 1.021 mV
+as designed, 0.373 mV without g1's heating, 0.875 mV without the driver's, -0.052 mV without g1's
+and g2's together, and 1.127 mV without la_input's, whose heating opposes the rest. In the
+threshold bench the driver and g1 carry most of the shift at ss_hot: -0.987 mV as designed,
+-0.677 mV without the driver's heating and -0.787 mV without g1's. At tt, in scratch runs of an
+earlier version of the threshold bench, the shares were 0.43 mV for g2, 0.33 mV for the driver,
+0.25 mV for g1 and 0.08 mV for la_input, out of -1.17 mV.
 
 Memory and threshold benches
 ----------------------------

@@ -36,18 +36,18 @@ xmramp_bypass_p ramp_drive bwb ramp_gate vcc sg13_hv_pmos w=4u l=0.5u ng=1 ; can
 * Long resistors are series segments, each cut short by the resistance of the contact ends
 * that it adds, so the string keeps its value.
 xmref_switch ref_top enable_b vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 ; 0.3 kohm, below 1 % of the string
-xrref_top_1 ref_top ref_top_1 vss rppd w=1u l=28.269u b=0 ; 30 uA string, 20 kohm source for a 3 ns line
-xrref_top_2 ref_top_1 ref_top_2 vss rppd w=1u l=28.269u b=0
-xrref_top_3 ref_top_2 ref_top_3 vss rppd w=1u l=28.269u b=0
-xrref_top_4 ref_top_3 ref vss rppd w=1u l=28.269u b=0
+xrref_top_1 ref_top ref_top_1 vss rppd w=1u l=30.295u b=0 ; 30 uA string, 20 kohm source for a 3 ns line
+xrref_top_2 ref_top_1 ref_top_2 vss rppd w=1u l=30.295u b=0
+xrref_top_3 ref_top_2 ref_top_3 vss rppd w=1u l=30.295u b=0
+xrref_top_4 ref_top_3 ref vss rppd w=1u l=30.295u b=0
 xrref_mid_1 ref ref_mid_1 vss rppd w=1u l=20.865u b=0 ; start boost threshold 0.3 V below ref
 xrref_mid_2 ref_mid_1 ref_low vss rppd w=1u l=20.865u b=0
-xrref_bottom_1 ref_low ref_bottom_1 vss rppd w=1u l=30.456u b=0 ; vint common mode at 0.665 vcc, where la_input's injection tails stay out of triode at ss_hot
-xrref_bottom_2 ref_bottom_1 ref_bottom_2 vss rppd w=1u l=30.456u b=0
-xrref_bottom_3 ref_bottom_2 ref_bottom_3 vss rppd w=1u l=30.456u b=0
-xrref_bottom_4 ref_bottom_3 ref_bottom_4 vss rppd w=1u l=30.456u b=0
-xrref_bottom_5 ref_bottom_4 ref_bottom_5 vss rppd w=1u l=30.456u b=0
-xrref_bottom_6 ref_bottom_5 vss vss rppd w=1u l=30.456u b=0
+xrref_bottom_1 ref_low ref_bottom_1 vss rppd w=1u l=29.105u b=0 ; vint common mode at 0.64 vcc
+xrref_bottom_2 ref_bottom_1 ref_bottom_2 vss rppd w=1u l=29.105u b=0
+xrref_bottom_3 ref_bottom_2 ref_bottom_3 vss rppd w=1u l=29.105u b=0
+xrref_bottom_4 ref_bottom_3 ref_bottom_4 vss rppd w=1u l=29.105u b=0
+xrref_bottom_5 ref_bottom_4 ref_bottom_5 vss rppd w=1u l=29.105u b=0
+xrref_bottom_6 ref_bottom_5 vss vss rppd w=1u l=29.105u b=0
 
 * PMOS master line
 xmpmaster_feed pmaster ib_gm pmaster_feed_source vss sg13_hv_nmos w=4u l=1u ng=1 ; 20 uA
@@ -285,31 +285,14 @@ xrtap_p cmp cm_sense_p vss rppd w=1u l=10u b=0
 xrtap_n cmn cm_sense_n vss rppd w=1u l=10u b=0
 
 * Slow common-mode feedback
-* Each side has its own pair against ref, so the balance sits at the true common mode however
-* far vint is driven apart. One pair sensing both sides would follow the higher side and pull
-* the common mode down by about 0.1 V at a 31 mV burst.
-xmcm_slow_p vcc cm_sense_p cm_slow_tail_p vss sg13_hv_nmos w=1u l=2u ng=1 ; long for a wide linear range
-xmcm_slow_ref_p cmfb_slow ref cm_slow_tail_p vss sg13_hv_nmos w=1u l=2u ng=1
-xmcm_slow_n vcc cm_sense_n cm_slow_tail_n vss sg13_hv_nmos w=1u l=2u ng=1
-xmcm_slow_ref_n cmfb_slow ref cm_slow_tail_n vss sg13_hv_nmos w=1u l=2u ng=1
-xmcm_slow_tail_p cm_slow_tail_p ib_gm cm_slow_tail_source_p vss sg13_hv_nmos w=0.45u l=1u ng=1 ; about 2 uA, 0.45u rather than 0.4u so that the payload common mode meets the preamble's
-xmcm_slow_tail_n cm_slow_tail_n ib_gm cm_slow_tail_source_n vss sg13_hv_nmos w=0.45u l=1u ng=1
-xrcm_slow_tail_p_1 cm_slow_tail_source_p cm_slow_tail_p_1 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_2 cm_slow_tail_p_1 cm_slow_tail_p_2 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_3 cm_slow_tail_p_2 cm_slow_tail_p_3 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_4 cm_slow_tail_p_3 cm_slow_tail_p_4 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_5 cm_slow_tail_p_4 cm_slow_tail_p_5 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_6 cm_slow_tail_p_5 cm_slow_tail_p_6 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_7 cm_slow_tail_p_6 cm_slow_tail_p_7 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_p_8 cm_slow_tail_p_7 vss vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_1 cm_slow_tail_source_n cm_slow_tail_n_1 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_2 cm_slow_tail_n_1 cm_slow_tail_n_2 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_3 cm_slow_tail_n_2 cm_slow_tail_n_3 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_4 cm_slow_tail_n_3 cm_slow_tail_n_4 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_5 cm_slow_tail_n_4 cm_slow_tail_n_5 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_6 cm_slow_tail_n_5 cm_slow_tail_n_6 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_7 cm_slow_tail_n_6 cm_slow_tail_n_7 vss rppd w=0.5u l=23.795u b=0
-xrcm_slow_tail_n_8 cm_slow_tail_n_7 vss vss rppd w=0.5u l=23.795u b=0
+xmcm_slow_p vcc cm_sense_p cm_slow_tail vss sg13_hv_nmos w=2u l=1u ng=1
+xmcm_slow_n vcc cm_sense_n cm_slow_tail vss sg13_hv_nmos w=2u l=1u ng=1
+xmcm_slow_ref cmfb_slow ref cm_slow_tail vss sg13_hv_nmos w=4u l=1u ng=1
+xmcm_slow_tail cm_slow_tail ib_gm cm_slow_tail_source vss sg13_hv_nmos w=0.8u l=1u ng=1 ; 4 uA, half of it sets the slow trims
+xrcm_slow_tail_1 cm_slow_tail_source cm_slow_tail_1 vss rppd w=0.5u l=23.795u b=0
+xrcm_slow_tail_2 cm_slow_tail_1 cm_slow_tail_2 vss rppd w=0.5u l=23.795u b=0
+xrcm_slow_tail_3 cm_slow_tail_2 cm_slow_tail_3 vss rppd w=0.5u l=23.795u b=0
+xrcm_slow_tail_4 cm_slow_tail_3 vss vss rppd w=0.5u l=23.795u b=0
 xmcmfb_slow cmfb_slow cmfb_slow cmfb_slow_source vcc sg13_hv_pmos w=4u l=2u ng=1 ; small for a mirror pole well above the loop
 xrcmfb_slow_1 vcc cmfb_slow_1 vss rppd w=0.5u l=28.58u b=0
 xrcmfb_slow_2 cmfb_slow_1 cmfb_slow_2 vss rppd w=0.5u l=28.58u b=0
@@ -318,17 +301,11 @@ xrcmfb_slow_4 cmfb_slow_3 cmfb_slow_4 vss rppd w=0.5u l=28.58u b=0
 xrcmfb_slow_5 cmfb_slow_4 cmfb_slow_source vss rppd w=0.5u l=28.58u b=0
 
 * Fast common-mode feedback
-* Two pairs like the slow loop. The sense devices are twice the first cut's width, so their lower
-* VGS keeps the tails out of triode at ss_hot, where the common mode otherwise settled 70 mV low
-* in preamble. At 16u the fast loop's margin fell under 60 degrees at ss_hot.
-xmcm_fast_p vcc cm_sense_p cm_fast_tail_p vss sg13_hv_nmos w=8u l=1u ng=1
-xmcm_fast_ref_p cmfb_fast ref cm_fast_tail_p vss sg13_hv_nmos w=8u l=1u ng=1
-xmcm_fast_n vcc cm_sense_n cm_fast_tail_n vss sg13_hv_nmos w=8u l=1u ng=1
-xmcm_fast_ref_n cmfb_fast ref cm_fast_tail_n vss sg13_hv_nmos w=8u l=1u ng=1
-xmcm_fast_tail_p cm_fast_tail_p nbias_fast cm_fast_tail_source_p vss sg13_hv_nmos w=14.4u l=1u ng=2 ; 72 uA, trims reach 288 uA for a fast start
-xmcm_fast_tail_n cm_fast_tail_n nbias_fast cm_fast_tail_source_n vss sg13_hv_nmos w=14.4u l=1u ng=2
-xrcm_fast_tail_p cm_fast_tail_source_p vss vss rppd w=1u l=10.7u b=0
-xrcm_fast_tail_n cm_fast_tail_source_n vss vss rppd w=1u l=10.7u b=0
+xmcm_fast_p vcc cm_sense_p cm_fast_tail vss sg13_hv_nmos w=4u l=1u ng=1 ; narrow for a lower loop gain
+xmcm_fast_n vcc cm_sense_n cm_fast_tail vss sg13_hv_nmos w=4u l=1u ng=1
+xmcm_fast_ref cmfb_fast ref cm_fast_tail vss sg13_hv_nmos w=8u l=1u ng=1
+xmcm_fast_tail cm_fast_tail nbias_fast cm_fast_tail_source vss sg13_hv_nmos w=28.8u l=1u ng=4 ; 144 uA, trims reach 288 uA for a fast start
+xrcm_fast_tail cm_fast_tail_source vss vss rppd w=2u l=10.7u b=0
 xmcmfb_fast cmfb_fast cmfb_fast cmfb_fast_source vcc sg13_hv_pmos w=36u l=0.5u ng=4 ; short for a fast mirror pole
 xmcmfb_fast_release cmfb_fast bw cmfb_fast_pull vcc sg13_hv_pmos w=1u l=0.5u ng=1
 xrcmfb_fast_release_1 vcc cmfb_fast_release_1 vss rppd w=0.5u l=29.36u b=0

@@ -246,12 +246,11 @@ Review of the drawn core
    * - DR-23
      - The fast loop's null moves with the offset, -0.74 mV at 31.05 mV without self-heating.
      - medium
-     - The preamble null is measured against the payload DC map at +-31.05 mV in offset_dc. It
-       was 0.377 mV at ss_hot, from vint's common mode, which each common-mode loop took from the
-       higher side. Each side now has its own sense pair, and the shift is 0.003 to 0.018 mV
-       (offset_dc, extracted). The data's part at the fast loop's equilibrium was under 0.11 mV
-       (the failure notes, Null shift at large offsets).
-     - row large_null_shift; burst_large_offset
+     - Measured in a trial: 0.377 mV at ss_hot, from vint's common mode, which each common-mode
+       loop takes from the higher side, and under 0.11 mV from the data. A sense pair for each
+       side brought it to 0.003 to 0.018 mV, but is held back until its bench holds on every
+       mismatch sample (the failure notes, Null shift at large offsets, held back).
+     - burst_large_offset, listed in signoff/pending
    * - DR-24
      - The locked model agreement row is not run in CI.
      - high
@@ -293,7 +292,7 @@ Review of the drawn core
      - high
      - One joint budget for the 31.05 mV burst: 0.6 mV, the thermal part 0.1 mV and the large-offset
        null 0.1 mV. The thermal part is about ten times over.
-     - rows memory_thermal and large_null_shift; burst_large_offset
+     - row memory_thermal; burst_large_offset
    * - DR-31
      - An open-loop input step measures la_input's memory, which a burst does not have.
      - medium

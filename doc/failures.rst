@@ -123,8 +123,6 @@ Integrator start-up once drawn
   start boost lifted it from below, gave 57.7 ns against 54.9 ns at ss_hot and 47.9 ns against
   50.9 ns at ff_hot (int_start, schematic), and was not taken. The faster bias chain made for the
   restart brought the figure to 61.6 ns at ss_hot and 61.9 ns at ff_hot (int_start, extracted).
-  With the common-mode loops changed for the null shift at large offsets it is 61.2 ns at ss_hot
-  and 57.1 ns at ff_hot (same bench).
 
 Integrator strings drew current in power-down
   The divider strings stayed on in power-down, and the macro drew 7.2 uA at ff_hot (power). The
@@ -257,45 +255,6 @@ Null shift between the Gm cells
   The best figure is 0.128 mV. Larger, more strongly degenerated slow folds and sinks are the
   next step.
 
-Null shift at large offsets
-  At a TIA offset of 31.05 mV the preamble null, read through the payload DC map as the burst
-  bench reads vint, was 0.377 mV off at ss_hot (-0.377 mV at +31.05 mV, +0.377 mV at -31.05 mV)
-  against 0.1 mV, and 0.005 to 0.022 mV off at the other corners (offset_dc, extracted). The Gm
-  cells' own null moved by only 0.002 mV between the modes. The rest came from vint's common
-  mode. Each common-mode loop sensed both sides with one pair against ref, so it followed the
-  higher side. From zero offset to 31.05 mV the common mode fell by 102 mV in payload and by
-  38 mV in preamble, which left the modes 30 mV apart (1.381 V and 1.411 V). At ss_hot the
-  injection gain of la_input follows the common mode below about 1.55 V, because the injection
-  tail on the low side goes into triode. With vint forced to 315 mV apart at a 1.40 V common
-  mode, that tail's drain sat at 0.23 V, and the null moved by 0.016 mV for each millivolt of
-  common mode (scratch open-loop deck, ss_hot, extracted). At the other corners the gain is
-  nearly flat over the same range.
-
-  Each loop now senses each side with its own pair against ref, so it balances at the true
-  common mode however far vint is driven apart. ref sits at 0.665 vcc in place of 0.641 vcc, which
-  holds vint's common mode at 1.55 V or more at ss_hot. The fast loop's sense devices are 8u in
-  place of 4u, because with the narrow ones its tails sat in triode at ss_hot and the preamble
-  common mode settled 70 mV under ref (block deck of la_int_gm and la_int_hold, ss_hot,
-  schematic). The shift is now 0.003 to 0.018 mV at the four corners (offset_dc, extracted).
-  The fast common-mode loop's margin fell from 72 to 77 degrees to 64 to 67 degrees (int_cmfb,
-  extracted). Sense devices of 16u, tried first, took it to 58.9 degrees at ss_hot and were not
-  taken. In one burst of +31.05 mV with selft=0 on every npn13G2 of a scratch copy, the residual
-  when bw_switch falls went from -0.740 mV to 0.000 mV, and the burst settled in 19.3 ns against
-  34.9 ns (burst_single, state 0x0f, ss_hot, extracted). With self-heating, as designed, the same
-  burst settled in 35.2 ns with -1.00 mV when bw_switch falls, where it did not settle in its
-  window before (-1.83 mV). The burst bench itself was not rerun.
-
-  The data move the fast loop's equilibrium too. With PRBS7 at 10 mVpp on the offset in
-  preamble, started from the operating point and averaged over one PRBS7 period after 39 ns, the
-  null moved by -0.063 mV at +31.05 mV and -0.089 mV at -31.05 mV, and by -0.073 mV and -0.103 mV
-  with selft=0 on every npn13G2 (scratch transient, ss_hot, extracted). Most of it is the extra
-  one in each PRBS7 period. At zero offset PRBS7 moved the null by -0.076 mV, and a 128-bit
-  pattern of equal ones and zeros by -0.012 mV in a run before this change. With that pattern
-  the shift at +-31.05 mV was +0.002 mV and -0.024 mV. Both parts together are therefore
-  0.045 mV at +31.05 mV and 0.106 mV at -31.05 mV with PRBS7, and 0.042 mV at most with the
-  balanced pattern. The 0.4 mV of the payload runs under Large offset at ss_hot was read 300 ns
-  into the payload and did not show at the fast loop's equilibrium.
-
 Supply not up within the wake count
   At clear release, 73 ns after pd falls, the macro draws 16.7 mA of about 24 mA at ss_cold and
   its current still rises 44 % in 10 ns (wake, extracted). The chain's tail gate lines charge
@@ -427,6 +386,29 @@ Open-chain operating points
   offset up from zero, and starts each transient fresh from the closed loop at zero offset, which
   opens 0.5 ns in. A transient at a relative tolerance of 1e-3 failed its operating point at
   ss_hot, so they run at 1e-4.
+
+Null shift at large offsets, held back
+  At a TIA offset of 31.05 mV the preamble null, read through the payload DC map as the burst
+  bench reads vint, was 0.377 mV off at ss_hot and 0.005 to 0.022 mV at the other corners (an
+  offset_dc version with the large offsets, extracted). The Gm cells' own null moved by only
+  0.002 mV between the modes. The rest came from vint's common mode. Each common-mode loop of
+  la_int_gm senses both sides with one pair against ref, so it follows the higher side. From zero
+  offset to 31.05 mV the common mode fell by 102 mV in payload and by 38 mV in preamble, which left
+  the modes 30 mV apart (1.381 V and 1.411 V). At ss_hot la_input's injection gain follows the
+  common mode below about 1.55 V, because the injection tail on the low side goes into triode, and
+  the null moved by 0.016 mV for each millivolt of common mode (scratch open-loop deck, ss_hot,
+  extracted).
+
+  A trial with one sense pair for each side in both common-mode loops, ref at 0.665 vcc in place
+  of 0.641 vcc and the fast loop's sense devices at 8 um in place of 4 um, redrawn, passed the
+  core sign-off and brought the shift to 0.003 to 0.018 mV at the four corners (offset_dc,
+  extracted). The fast common-mode loop's margin fell to 64 to 67 degrees (int_cmfb, extracted),
+  and 16 um sense devices took it to 58.9 degrees at ss_hot. One 31.05 mV burst at ss_hot then
+  settled in 35.2 ns with -1.00 mV when bw_switch fell, against none in its window before
+  (burst_single, state 0x0f, extracted). The data moved the fast loop's equilibrium by under
+  0.11 mV at +-31.05 mV (scratch transient, ss_hot, extracted). The trial is not in this design,
+  because the offset_dc version that measured it lost the loop's solution on 5 of 21 mismatch
+  samples at tt, and neither the burst bench nor the whole sign-off was run with it.
 
 Offset loop model
 -----------------

@@ -64,8 +64,8 @@ The open chain, block by block
 
 ``make thermal`` runs the memory and threshold benches through signoff at one corner, then reruns
 their decks with selft=0 on the HBTs of the named blocks (semburst/thermal.py). It writes
-doc/thermal_ss_hot.rst. Its last run was made on the design before the common-mode change of
-la_int_gm for the null at large offsets, with the core extracted, and three of its fourteen runs
+doc/thermal_ss_hot.rst. Its last run was made on this design with the core extracted, and three
+of its fourteen runs
 (g2 alone, and g1 with g2 in the threshold bench) failed to find their operating point and are
 listed as failed.
 

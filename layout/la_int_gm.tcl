@@ -179,9 +179,9 @@ lappend rows [list vss 1.0 [list \
     [chain xrramp_source 2 7.7 1 vcc ramp_source_source] \
     [chain xrramp_diode 4 30.8 1 ramp_diode_source vss] \
     [chain xrramp 0.5 23 3 ramp_drive ramp_gate] \
-    [chain xrref_top 1 28.269 4 ref_top ref] \
+    [chain xrref_top 1 30.295 4 ref_top ref] \
     [chain xrref_mid 1 20.865 2 ref ref_low] \
-    [chain xrref_bottom 1 30.456 6 ref_low vss] \
+    [chain xrref_bottom 1 29.105 6 ref_low vss] \
     [chain xrpmaster_feed 1 19.115 2 pmaster_feed_source vss] \
     [chain xrpmaster 1 19.2 1 vcc pmaster_source] \
     [chain xrcasn_source 2 19.2 1 vcc casn_source_source] \
@@ -200,15 +200,15 @@ lappend rows [list vss 1.0 [list \
     [chain xrboost_tail 1 15.865 2 boost_tail_source vss] \
     [chain xrtap_p 1 10 1 cmp cm_sense_p] \
     [chain xrtap_n 1 10 1 cmn cm_sense_n] \
-    [interleave xrcm_slow_tail 0.5 23.795 8 cm_slow_tail_source_p vss cm_slow_tail_source_n vss] \
+    [chain xrcm_slow_tail 0.5 23.795 4 cm_slow_tail_source vss] \
     [chain xrcmfb_slow 0.5 28.58 5 vcc cmfb_slow_source] \
-    [list rppd xrcm_fast_tail 1 10.7 {{vss vss} {cm_fast_tail_source_p vss} {cm_fast_tail_source_n vss} {vss vss}}] \
+    [chain xrcm_fast_tail 2 10.7 1 cm_fast_tail_source vss] \
     [chain xrcmfb_fast_release 0.5 29.36 13 vcc cmfb_fast_pull] \
     [chain xrcmfb_fast 2 10.7 1 vcc cmfb_fast_source] \
 ]]
 
 # Bias and common-mode NMOS
-lappend rows [list vss 1.0 [concat [list \
+lappend rows [list vss 1.0 [list \
     [mos nmos xmbias 10 1 2 ib_gm ib_gm bias_source] \
     [mos nmos xmenable 1 1 1 enable_b ib_gm vss] \
     [mos nmos xmramp_diode 20 1 4 ramp_drive ramp_drive ramp_diode_source] \
@@ -229,21 +229,15 @@ lappend rows [list vss 1.0 [concat [list \
     [mos nmos xmboost_ref 8 1 1 boost_gate ref_low boost_tail] \
     [mos nmos xmboost_tail 4 1 1 boost_tail ib_gm boost_tail_switch] \
     [mos nmos xmboost_tail_switch 4 0.5 1 boost_tail_switch bw boost_tail_source] \
-] [list \
-    [dummy nmos 1 2] \
-    [mos nmos xmcm_slow_p 1 2 1 vcc cm_sense_p cm_slow_tail_p] \
-    [mos nmos xmcm_slow_ref_p 1 2 1 cmfb_slow ref cm_slow_tail_p] \
-    [mos nmos xmcm_slow_ref_n 1 2 1 cmfb_slow ref cm_slow_tail_n] \
-    [mos nmos xmcm_slow_n 1 2 1 vcc cm_sense_n cm_slow_tail_n] \
-    [dummy nmos 1 2] \
-] [side_by_side nmos xmcm_slow_tail 0.45 1 1 cm_slow_tail_p cm_slow_tail_n ib_gm cm_slow_tail_source_p cm_slow_tail_source_n] [list \
-    [dummy nmos 8 1] \
-    [mos nmos xmcm_fast_p 8 1 1 vcc cm_sense_p cm_fast_tail_p] \
-    [mos nmos xmcm_fast_ref_p 8 1 1 cmfb_fast ref cm_fast_tail_p] \
-    [mos nmos xmcm_fast_ref_n 8 1 1 cmfb_fast ref cm_fast_tail_n] \
-    [mos nmos xmcm_fast_n 8 1 1 vcc cm_sense_n cm_fast_tail_n] \
-    [dummy nmos 8 1] \
-] [side_by_side nmos xmcm_fast_tail 14.4 1 2 cm_fast_tail_p cm_fast_tail_n nbias_fast cm_fast_tail_source_p cm_fast_tail_source_n]]]
+    [mos nmos xmcm_slow_p 2 1 1 vcc cm_sense_p cm_slow_tail] \
+    [mos nmos xmcm_slow_n 2 1 1 vcc cm_sense_n cm_slow_tail] \
+    [mos nmos xmcm_slow_ref 4 1 1 cmfb_slow ref cm_slow_tail] \
+    [mos nmos xmcm_slow_tail 0.8 1 1 cm_slow_tail ib_gm cm_slow_tail_source] \
+    [mos nmos xmcm_fast_p 4 1 1 vcc cm_sense_p cm_fast_tail] \
+    [mos nmos xmcm_fast_n 4 1 1 vcc cm_sense_n cm_fast_tail] \
+    [mos nmos xmcm_fast_ref 8 1 1 cmfb_fast ref cm_fast_tail] \
+    [mos nmos xmcm_fast_tail 28.8 1 4 cm_fast_tail nbias_fast cm_fast_tail_source] \
+]]
 
 # Gm pairs with their degeneration
 lappend rows [list vss 1.0 [concat \

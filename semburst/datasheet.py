@@ -28,7 +28,7 @@ GROUPS = {
     "Offset loop": [
         "burst_settling", "residual_offset", "cid_threshold_shift", "loop_margin_fast", "loop_margin_slow",
         "model_agreement", "burst_large_offset", "burst_restart", "function_large_offset",
-        "residual_offset_negative", "static_residual", "mode_shift", "large_null_shift", "injection_gain", "tau_fast", "tau_slow",
+        "residual_offset_negative", "static_residual", "mode_shift", "injection_gain", "tau_fast", "tau_slow",
         "model_tau_slow", "gm_linearity", "r_vint", "vint_common_mode", "fast_cell_ramp", "cmfb_margin_fast", "cmfb_margin_slow",
         "cmfb_margin_clear", "boost_current", "boost_dead_zone", "boost_off", "int_gm_measures",
         "int_cmfb_measures", "int_tau_measures", "int_boost_measures"],

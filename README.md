@@ -109,7 +109,7 @@ single-emitter instances that the layout draws, so each carries its own area mis
 |---|---|---|
 | la_input | 161 x 80 | 12936 |
 | la_gain | 178 x 65 | 11499 |
-| la_int_gm | 259 x 213 | 55176 |
+| la_int_gm | 259 x 212 | 54939 |
 
 ![la_input](doc/layout_la_input.png)
 ![la_gain](doc/layout_la_gain.png)

@@ -151,7 +151,7 @@ configuration in signoff/, which includes the sequencer bench, reset test and fl
 
 The run of commit 8eacd6e took 18.9 minutes on 8 cores and 118.0 CPU-minutes (the user time of
 `time bash .ci/run`), within the 180 CPU-minutes that a 2-core machine allows within CI's 120
-minutes. The model agreement bench is not part of it (see signoff/pending). The burst bench alone took 49 CPU-minutes over the four corners in a separate run of
+minutes. The run of commit 158de23 in this form, with the memory and threshold benches and KLU, ended SIGNOFF PASS for core and schematic and SIGNOFF OPEN for semburst, with every failed row in signoff/pending. It took 50.3 minutes and 222.6 CPU-minutes, but another whole CI run shared the machine for its first 12 minutes and two other simulations for all of it, so neither figure is a measure of the run alone. The model agreement bench is not part of it (see signoff/pending). The burst bench alone took 49 CPU-minutes over the four corners in a separate run of
 commit 725f51e.
 
 Longer runs are make targets whose results go into doc/ with the command that made them:

@@ -29,8 +29,8 @@ Cload_n outn 0 20f
 * vint drive, loop closed or open
 * With close at 1 the injection gates follow the integrator, which gives the closed-loop state and
 * so vint's common mode and map value. close opens the loop 0.5 ns into each transient, whose
-* operating point is then the closed loop at zero offset, the one operating point of the macro
-* that converged at every corner. With close at 0 they take cm plus or minus half of vd, and
+* operating point is then the closed loop at zero offset, which converged at every corner in the
+* sign-off runs of this design. With close at 0 they take cm plus or minus half of vd, and
 * vd is applied only once gate rises, which is the step at 52 ns. ngspice takes a source's DC
 * value, not its PWL, for the transient's operating point, so shape and gate are set to 0 first.
 Vclose close 0 DC 1 PWL(0 1 0.5n 1 0.6n 0)
@@ -92,7 +92,8 @@ while pass < 2
   end
   * start each analysis from a fresh state
   * An operating point that starts from the last analysis's solution failed to converge at some
-  * corners, while every fresh one did.
+  * corners. Fresh ones converged at every corner in the sign-off runs of this design, but not in
+  * every scratch copy with self-heating switched off in one block (make thermal).
   reset
   alter Voff dc = $&level
 

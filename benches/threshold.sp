@@ -32,7 +32,7 @@ Cload_n outn 0 20f
 * With close at 1 the injection gates follow the integrator, which gives the closed-loop state and
 * so vint's common mode and map value. With close at 0 they take cm plus or minus half of vd.
 * close opens the loop 0.5 ns into each transient, whose operating point is then the closed loop
-* at zero offset, the one operating point of the macro that converged at every corner.
+* at zero offset, which converged at every corner in the sign-off runs of this design.
 Vclose close 0 DC 1 PWL(0 1 0.5n 1 0.6n 0)
 Vcm cm 0 DC 1.6
 Vvd vd 0 DC 0
@@ -81,7 +81,8 @@ let t_ramp = 30.5n
 while pass < 2
   * start each transient from a fresh state
   * An operating point that starts from the last analysis's solution failed to converge at some
-  * corners, and so did one with reltol relaxed to 1e-3, while every fresh one at 1e-4 did.
+  * corners, and so did one with reltol relaxed to 1e-3. Fresh ones at 1e-4 converged at every
+  * corner in the sign-off runs of this design, but not in every scratch copy of make thermal.
   reset
   alter Vcm dc = $&cm_closed
   alter Vvd dc = $&vd_map

@@ -184,12 +184,15 @@ def pulse_events(t_rise, cycles):
 
 
 def deck(header, netlist, vcm_in, bursts, t_end, pd_events, start_events, reset_events,
-         fast_count=9, wake_count=20, tstep=None, from_op=False):
+         fast_count=9, wake_count=20, tstep=None, from_op=False, pd_high=None):
     """The transient deck: TIA source, macro, load, and the sequencer through kit buffers.
 
-    From zero state the supplies ramp and pd starts high. From the operating point the macro
-    is up with pd low, and only the sequencer starts from its reset.
+    From zero state the supplies ramp and pd starts high. From the operating point the supplies
+    are steady, pd starts low (the macro is up) unless pd_high is set (the macro is in its
+    settled power-down state), and the sequencer starts from its reset.
     """
+    if pd_high is None:
+        pd_high = not from_op
     tstep = tstep or TSTEP
     wave = differential_wave(bursts, t_end)
     bits = [(wake_count >> b) & 1 for b in range(4, -1, -1)] + [(fast_count >> b) & 1 for b in range(4, -1, -1)]
@@ -203,7 +206,7 @@ def deck(header, netlist, vcm_in, bursts, t_end, pd_events, start_events, reset_
 * MAC pins and bench clock
 Vclk clk 0 PULSE(0 {{vddl}} 1n 50p 50p 1.55n {CLOCK:.4e})
 Vrst rst_n 0 PWL(0 0 4.9n 0 4.95n {{vddl}})
-{logic_pwl('Vpd', 'pd_mac', pd_events, initial=0 if from_op else 1)}
+{logic_pwl('Vpd', 'pd_mac', pd_events, initial=1 if pd_high else 0)}
 {logic_pwl('Vstart', 'start_mac', start_events)}
 {logic_pwl('Vreset', 'reset_mac', reset_events)}
 Vseq_hi seq_hi 0 {{vddl}}

@@ -35,7 +35,7 @@ GROUPS = {
     "Thermal memory": [
         "threshold_cid", "memory_thermal", "threshold_measures", "memory_measures"],
     "Wake-up and power": [
-        "wake_up", "active_power", "power_down_current", "bias_startup", "bias_wake", "bias_power_down",
+        "wake_up", "wake_up_settled", "active_power", "power_down_current", "bias_startup", "bias_wake", "bias_power_down",
         "bandgap_margin", "supply_wake", "supply_creep", "burst_after_wake", "integrator_start",
         "integrator_fast_on", "integrator_power_down", "int_start_measures", "level_shifter_no_vddl"],
     "Sequencer": [

@@ -72,6 +72,46 @@ XMsink replica kick ssink vss sg13_hv_nmos w=8u l=1u ; on only while kicking
 XMkon ssink pdb rsink vss sg13_hv_nmos w=8u l=1u ; cuts the sink in power-down
 XRsink rsink vss vss rppd w=2u l=24u b=0 ; about 280 uA while kicking
 
+* Wake precharge
+* Each chain line drives a few pF of tail gates, which its 50 uA would take 60 to 100 ns to
+* charge at ss_cold after the core has started. While pd is low and the line is below its
+* threshold, a follower from vcc charges it in a few ns. The detector is a copy of the receiving
+* reference, so it passes 50 uA at the line's final level against the 20 uA pull-up. The
+* follower turns off about 0.1 V below that level, and the reference current does the rest.
+* In power-down the detector node is held low, so the followers are off.
+XMpre_in vcc det_in ib_in vss sg13_hv_nmos w=4u l=0.5u ; la_input's input tail reference, 3 pF of tail gate
+XMdet_in det_in ib_in vss vss sg13_hv_nmos w=10u l=1u ng=2 ; copy of the reference
+XMpu_in det_in pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_in det_in pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_inj vcc det_inj ib_inj vss sg13_hv_nmos w=4u l=0.5u ; la_input's injection reference, 2.4 pF
+XMdet_inj det_inj ib_inj vss vss sg13_hv_nmos w=20u l=1u ng=4 ; copy of the reference
+XMpu_inj det_inj pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_inj det_inj pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_ef1 vcc det_ef1 ib_ef1 vss sg13_hv_nmos w=4u l=0.5u ; g1's follower reference, 3 pF
+XMdet_ef1 det_ef1 ib_ef1 vss vss sg13_hv_nmos w=10u l=1u ng=2 ; copy of the reference
+XMpu_ef1 det_ef1 pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_ef1 det_ef1 pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_cml1 vcc det_cml1 ib_cml1 vss sg13_hv_nmos w=8u l=0.5u ; g1's pair tail reference, 6 pF
+XMdet_cml1 det_cml1 ib_cml1 vss vss sg13_hv_nmos w=15u l=1u ng=3 ; copy of the reference
+XMpu_cml1 det_cml1 pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_cml1 det_cml1 pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_ef2 vcc det_ef2 ib_ef2 vss sg13_hv_nmos w=4u l=0.5u ; g2's follower reference, 3 pF
+XMdet_ef2 det_ef2 ib_ef2 vss vss sg13_hv_nmos w=10u l=1u ng=2 ; copy of the reference
+XMpu_ef2 det_ef2 pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_ef2 det_ef2 pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_cml2 vcc det_cml2 ib_cml2 vss sg13_hv_nmos w=8u l=0.5u ; g2's pair tail reference, 6 pF
+XMdet_cml2 det_cml2 ib_cml2 vss vss sg13_hv_nmos w=15u l=1u ng=3 ; copy of the reference
+XMpu_cml2 det_cml2 pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_cml2 det_cml2 pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_drv vcc det_drv ib_drv vss sg13_hv_nmos w=6u l=0.5u ; the driver's tail reference, 4.2 pF
+XMdet_drv det_drv ib_drv vss vss sg13_hv_nmos w=7.5u l=0.5u ng=3 ; copy of the reference
+XMpu_drv det_drv pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_drv det_drv pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+XMpre_boost vcc det_boost ib_boost vss sg13_hv_nmos w=6u l=0.5u ; the boost's reference, 4.7 pF
+XMdet_boost det_boost ib_boost vss vss sg13_hv_nmos w=20u l=2u ng=4 ; copy of the reference
+XMpu_boost det_boost pd vcc vcc sg13_hv_pmos w=1u l=2u ; about 20 uA while pd is low
+XMrst_boost det_boost pd vss vss sg13_hv_nmos w=1u l=0.5u ; holds the follower off in power-down
+
 * Power-down
 XMoff_vc vc pdb vcc vcc sg13_hv_pmos w=1u l=0.5u ; small, only holds gate lines at vcc
 XMoff_vp1 vp1 pdb vcc vcc sg13_hv_pmos w=1u l=0.5u

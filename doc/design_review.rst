@@ -309,3 +309,10 @@ Review of the drawn core
      - medium
      - Not measured in this design step.
      - the README's CI figures
+   * - DR-34
+     - From the settled power-down state the wake-up missed 150 ns at ss_cold, because the chain's
+       tail gate lines were still charging when clear fell.
+     - high
+     - la_bias precharges each chain line through a follower until a copy of its reference sees
+       the line near its level.
+     - wake bench from both start states, rows wake_up and wake_up_settled

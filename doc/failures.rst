@@ -261,8 +261,25 @@ Supply not up within the wake count
   from 50 uA references through reference diodes of about 3 kohm. A trial with four times the
   reference current on the gain stages' lines settled the supply within 1 % in 96 ns instead of
   134 ns (scratch deck of the macro with bench control pins, ss_cold, schematic), which is still
-  past the 64 ns wake count. The wake-up row is met at every corner all the same, because the loop
-  acquires while the bias settles.
+  past the 64 ns wake count. The wake-up row was met at every corner all the same, because the loop
+  acquired while the bias settled. With the wake precharge below, the current still grows by 0.8 %
+  (ff_hot) to 4.8 % (ss_hot) over the last 10 ns of the wake count (wake, extracted), because each
+  line's last 0.1 V or so is charged by its reference current through the reference diode.
+
+Wake-up from the settled power-down state
+  The wake bench first started only from a supply ramp. From the macro's power-down operating
+  point, with pd falling 0.2 ns before the clock edge that samples it, the wake-up at ss_cold ended
+  its 160 ns window at 2.05 mV and never came within 1 mV (wake, extracted). la_bias's PTAT lines
+  come up about 30 ns after pd at ss_cold, and the gain stages' tail gate lines, 3 to 6 pF each,
+  then charge from 50 uA, so the chain drew 19 mA of about 26 mA when clear fell 72 ns after pd.
+  The loop began to acquire late, the fast window closed about 2 mV short, and the payload loop
+  could not remove that within the row. The start from a supply ramp passed in 111.0 ns only
+  because its chain came up slightly sooner. A wake precharge in la_bias now charges each chain
+  line through a follower from vcc until a copy of its receiving reference sees the line within
+  about 0.1 V of its level. Both starts then wake in 103.2 to 103.6 ns at every corner (wake,
+  extracted), that is the 72 ns wake count and one acquisition. At -40 C with the tt and ff
+  corners at 2.375 V and at 2.625 V they wake in 103.2 to 103.4 ns (wake, extracted, a run of
+  `signoff sim signoff/semburst.toml wake --corner tt,ff_hot --at temp=-40 --at vdd=2.375,2.625`).
 
 Acquisition boost overshoot
   The first acquisition boost pushed 3.5 times its excess current into vint, about 280 uA at tt.

@@ -42,7 +42,7 @@ and ff_hot (2.625 V, 85 C).
 |---|---|---|---|---|
 | Burst settling, worse of +20 mV and -20 mV | 40 ns max | 34.7 ns | ss_hot | burst, extracted |
 | Payload bit errors, sequencer in the transient | 0 | 0 | every corner | burst, extracted |
-| Wake-up from pd falling | 150 ns max | 107.5 ns | ss_cold | wake, extracted |
+| Wake-up from pd falling, from a supply ramp | 150 ns max | 103.6 ns | ss_hot | wake, extracted |
 | Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.098 mV | tt | offset_dc, extracted |
 | Bandwidth, -3 dB | 6 GHz min | 8.74 GHz | ss_hot | ac, extracted |
 | Midband gain | 32 dB min | 36.2 dB | ss_hot | ac, extracted |
@@ -66,7 +66,8 @@ Rows of the project's own, from the same run:
 | Null shift between the Gm cells, 3 sigma | 0.1 mV max | 0.128 mV | tt | offset_dc, extracted |
 | Fast cell on after a restart | 10 ns max | 15.5 ns | ss_hot | int_start, extracted |
 | Integrator start-up | 60 ns max | 61.9 ns | ff_hot | int_start, extracted |
-| Supply current settled when clear falls | 64 ns max | not settled, 9.8 to 43.6 % creep in the last 10 ns | ss_cold | wake, extracted |
+| Wake-up from pd falling, from the power-down operating point | 150 ns max | 103.4 ns | ss_hot | wake, extracted |
+| Supply current settled when clear falls | 64 ns max | not settled, 0.8 to 4.8 % creep in the last 10 ns | ss_hot | wake, extracted |
 
 Two rows of the project's own measure the gain chain's self-heating with the loop opened at vint
 (doc/thermal.rst). Their figures come from `signoff sim signoff/semburst.toml memory threshold`
@@ -94,7 +95,8 @@ attempts made on each. The model misses its agreement row, and the boost is not 
 the fast window ends with the large-offset burst's residual near -1.9 mV, so both the large-offset
 and the restart rows miss there, and the restart also misses at ss_cold, probably because the fast
 cell's bias is still cut in payload. The null shift between the Gm cells is 0.128 mV against
-0.1 mV, and the chain's bias is not up within the 20-cycle wake count.
+0.1 mV, and the chain's supply current still creeps by up to 4.8 % in the last 10 ns of the
+20-cycle wake count.
 
 ## Layout
 

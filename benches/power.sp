@@ -1,12 +1,12 @@
 SemBurstLimiter supply power and power-down current
 .include circuits/semburst.spice
 
-* supplies ramped from zero state, payload mode, power-down at 140 ns
+* supplies ramped from zero state, payload mode, power-down at 250 ns
 Vvcc vcc 0 PWL(0 0 20n {vdd})
 Vvddl vddl 0 PWL(0 0 20n {vddl})
 Vclear clear 0 0
 Vbw bw_switch 0 0
-Vpd pd 0 PWL(0 0 140n 0 140.05n {vddl})
+Vpd pd 0 PWL(0 0 250n 0 250.05n {vddl})
 
 * TIA model: 1010 data, 10 mVpp, 30 ps edges
 * The common mode ramps with the supplies, as the TIA's own output would, because a held 1.7 V
@@ -28,10 +28,14 @@ Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 .save i(Vvcc) i(Vvddl) v(vcc) v(vddl)
 .control
 * Start from zero state, because the operating point of the whole macro needs a transient
-tran 25p 340n uic
+tran 25p 450n uic
+
+* Average once the macro is up
+* Its current is within 0.1 % of its final value from 225 ns at every corner (a 600 ns run of
+* this deck with pd held low, extracted core).
 let p_total = -v(vcc)*i(Vvcc) - v(vddl)*i(Vvddl)
-meas tran p_active avg p_total from=110n to=135n
-meas tran i_down avg i(Vvcc) from=320n to=340n
+meas tran p_active avg p_total from=225n to=250n
+meas tran i_down avg i(Vvcc) from=430n to=450n
 let active_mw = 1000 * p_active
 let pd_ua = -1e6 * i_down
 echo "active_mw = $&active_mw"

@@ -286,7 +286,7 @@ Review of the drawn core
        extracted). g2, the driver, g1 and la_input carry it, in that order. A cascoded driver met
        the row at every corner but left the macro's operating points unsolved, and was not taken
        (the failure notes, Thermal memory).
-     - threshold bench, row threshold_cid, listed in signoff/pending
+     - threshold bench, row cid_threshold_shift, listed in signoff/pending
    * - DR-30
      - The thermal budget did not fit inside the band.
      - high

@@ -298,6 +298,15 @@ Power deck at power-up
   pair (power, tt), as the channel decks once did. Its TIA common mode now ramps with the
   supplies, and its data starts after the ramp.
 
+Active power read before the macro was up
+  The power deck averaged from 110 to 135 ns after its supply ramp, while the macro's current was
+  still rising, and read 70.2 mW at tt (power, extracted). A 600 ns run of the deck with pd held
+  low read 64.0 mW over 100 to 125 ns and 77.8 mW from 200 ns on at tt, and within 0.1 % of the
+  final value from 225 ns at every corner (power, extracted). The mean is now taken from 225 to
+  250 ns, pd rises at 250 ns, and the power-down current is read 180 ns later, as before. With
+  the wake precharge in la_bias the deck reads 78.2 mW at tt and 1.66 uA at ff_hot (power,
+  extracted).
+
 Preamble margin without the wire-load estimates
   With the Cw_ estimates gone from the split blocks, the preamble loop margin fell to 59.6 degrees
   at ff_hot (loop, schematic). The sense low-pass now sits near 400 MHz (0.35 kohm), which gives
@@ -392,9 +401,11 @@ Threshold shift after identical digits
   'timestep too small' in ngspice's transient operating point. A ramp of the supplies inside that
   operating point (optran with a 1 us ramp) solved offset_dc and loop at tt and ss_cold, but the
   whole set of rows was not rerun with it. The preamble margin fell from 72.5 to 69.0 degrees at
-  tt with the cascode (loop, extracted), and ff_hot was not run. threshold_cid stays pending with
-  -1.18 mV (tt), -1.16 mV (ss_cold), -0.99 mV (ss_hot) and -1.21 mV (ff_hot) (threshold,
-  extracted).
+  tt with the cascode (loop, extracted), and ff_hot was not run. cid_threshold_shift stays pending
+  with -1.18 mV (tt), -1.16 mV (ss_cold), -0.99 mV (ss_hot) and -1.21 mV (ff_hot) (threshold,
+  extracted). That row first read the burst bench's cid_shift_mv, which reads vint through the DC
+  map and so counts the integrator's drift only, and it was given as met at 0.155 mV (burst,
+  ff_hot, extracted). It now reads the threshold bench.
 
 Open-chain operating points
   The memory and threshold benches first found their states from a bare operating point at the

@@ -112,7 +112,7 @@ extracted core:
      - 1.277
      - -1.207
 
-Both rows miss: memory_thermal at every corner against 0.1 mV, and threshold_cid at tt, ss_cold
+Both rows miss: memory_thermal at every corner against 0.1 mV, and cid_threshold_shift at tt, ss_cold
 and ff_hot against the specification's 1 mV. The threshold moves in the direction that favours
 the run. cid_shift_mv of the burst bench reads vint through the DC map, so it shows the
 integrator's drift only and cannot see this shift.

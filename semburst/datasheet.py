@@ -33,7 +33,7 @@ GROUPS = {
         "cmfb_margin_clear", "boost_current", "boost_dead_zone", "boost_off", "int_gm_measures",
         "int_cmfb_measures", "int_tau_measures", "int_boost_measures"],
     "Thermal memory": [
-        "threshold_cid", "memory_thermal", "threshold_measures", "memory_measures"],
+        "memory_thermal", "threshold_measures", "memory_measures"],
     "Wake-up and power": [
         "wake_up", "wake_up_settled", "active_power", "power_down_current", "bias_startup", "bias_wake", "bias_power_down",
         "bandgap_margin", "supply_wake", "supply_creep", "burst_after_wake", "integrator_start",

@@ -47,9 +47,9 @@ and ff_hot (2.625 V, 85 C).
 | Bandwidth, -3 dB | 6 GHz min | 8.74 GHz | ss_hot | ac, extracted |
 | Midband gain | 32 dB min | 36.2 dB | ss_hot | ac, extracted |
 | Output swing at bit centres | 400 mVpp min | 491 mVpp | ss_hot | burst, extracted |
-| Threshold shift over 128 identical digits | 1 mV max | 0.155 mV | ff_hot | burst, extracted |
-| Active power, macro vcc and vddl | 130 mW max | 70.2 mW | tt | power, extracted |
-| Power-down current | 10 uA max | 1.68 uA | ff_hot | power, extracted |
+| Threshold shift over 128 identical digits | 1 mV max | -1.21 mV, missed at tt, ss_cold and ff_hot | ff_hot | threshold, extracted |
+| Active power, macro vcc and vddl | 130 mW max | 78.2 mW | tt | power, extracted |
+| Power-down current | 10 uA max | 1.66 uA | ff_hot | power, extracted |
 | Offset loop margin, preamble / payload | 60 deg min | 64.7 / 89.2 deg | ff_hot | loop, extracted |
 | Bias start-up from a supply ramp | 1000 ns max | 86 ns | ss_cold | startup, schematic |
 | Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 198 uVrms | ss_hot | noise, extracted |
@@ -69,16 +69,18 @@ Rows of the project's own, from the same run:
 | Wake-up from pd falling, from the power-down operating point | 150 ns max | 103.4 ns | ss_hot | wake, extracted |
 | Supply current settled when clear falls | 64 ns max | not settled, 0.8 to 4.8 % creep in the last 10 ns | ss_hot | wake, extracted |
 
-Two rows of the project's own measure the gain chain's self-heating with the loop opened at vint
-(doc/thermal.rst). Their figures come from `signoff sim signoff/semburst.toml memory threshold`
-at the four corners with the core extracted, and both rows miss, because the limiting stages
-switch their whole tails: g1 and g2 at 0.5 mA an emitter and 0.9 to 1.5 V of VCE, and the driver
-at 12 mA and 1.6 V. The cuts that were tried are in doc/failures.rst under Thermal memory.
+The threshold shift after 128 identical digits and a row of the project's own measure the gain
+chain's self-heating with the loop opened at vint (doc/thermal.rst). Their figures come from
+`signoff sim signoff/semburst.toml memory threshold` at the four corners with the core extracted,
+and both rows miss, because the limiting stages switch their whole tails: g1 and g2 at 0.5 mA an
+emitter and 0.9 to 1.5 V of VCE, and the driver at 12 mA and 1.6 V. The threshold bench reads the
+threshold at the output, after 128 ones against after a lone one: -1.18 mV (tt), -1.16 mV
+(ss_cold), -0.99 mV (ss_hot) and -1.21 mV (ff_hot). The cuts that were tried are in
+doc/failures.rst under Thermal memory.
 
 | Figure | Limit | Result | Worst corner | Bench, source |
 |---|---|---|---|---|
 | Thermal error of the open chain when bw_switch would fall, +-31.05 mV | 0.1 mV max | 1.02 to 1.28 mV | ff_hot | memory, extracted |
-| Threshold shift of the open chain after 128 ones | 1 mV max | -0.99 to -1.21 mV, met at ss_hot only | ff_hot | threshold, extracted |
 
 The sign-off of the drawn core (signoff/core.toml) passes: DRC with no error, LVS matched, the
 three block rows met at every corner (la_input 2.24 V/V at ff_hot, la_gain 16.3 GHz at ss_hot,
@@ -96,7 +98,8 @@ the fast window ends with the large-offset burst's residual near -1.9 mV, so bot
 and the restart rows miss there, and the restart also misses at ss_cold, probably because the fast
 cell's bias is still cut in payload. The null shift between the Gm cells is 0.128 mV against
 0.1 mV, and the chain's supply current still creeps by up to 4.8 % in the last 10 ns of the
-20-cycle wake count.
+20-cycle wake count. The threshold shift after 128 identical digits misses at tt, ss_cold and
+ff_hot, through the gain chain's self-heating.
 
 ## Layout
 
@@ -203,7 +206,7 @@ sg13g2_buf_2 cells at transistor level on vddl.
 | clk | in | 312.5 MHz clock |
 | rst_n | in | asynchronous reset, active low |
 | pd | in | MAC power-down, taken through a two-flop synchroniser |
-| burst_start | in | MAC BURST_START, synchronous; acts on its rising edge |
+| burst_start | in | MAC BURST_START, synchronous; acts on its rising edge, which must come no earlier than the burst's first bits at inp and inn |
 | burst_reset | in | end-of-burst reset, synchronous |
 | fast_count[4:0] | in | cycles of preamble bandwidth after clear falls (9 by default) |
 | wake_count[4:0] | in | cycles that clear is held after pd is seen low (20 by default) |

@@ -310,9 +310,8 @@ Review of the drawn core
      - Not measured in this design step.
      - the README's CI figures
    * - DR-34
-     - From the settled power-down state the wake-up missed 150 ns at ss_cold, because the chain's
-       tail gate lines were still charging when clear fell.
+     - Wake-up from the settled power-down state missed 150 ns at ss_cold, with the chain's bias
+       lines still charging.
      - high
-     - la_bias precharges each chain line through a follower until a copy of its reference sees
-       the line near its level.
-     - wake bench from both start states, rows wake_up and wake_up_settled
+     - la_bias precharges each chain line until a copy of its reference sees it near its level.
+     - wake bench, row wake_up_settled

@@ -32,18 +32,18 @@ inn --+ term+pair   |   |  (g1)   |   |  (g2)   |   | CML, 50 R |     100 ohm lo
 ## Results
 
 Each figure is the worst over the corners that its row covers, from the whole sign-off run of
-commit 8eacd6e in CI's form (`bash .ci/run` in a clean clone with an empty HOME), with la_input,
-la_gain and la_int_gm extracted. That run took 18.9 minutes on 8 cores and 118.0 CPU-minutes of
-user time, and its three planted faults of signoff/semburst.toml and the layout fault were all
-caught. doc/datasheet.md gives every row of that run, made by `make datasheet` in the same clone. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot (2.375 V, 85 C)
-and ff_hot (2.625 V, 85 C).
+commit 7d3e702 in CI's form (`bash .ci/run` in a clean clone with an empty HOME), with la_input,
+la_gain and la_int_gm extracted. Its three planted faults of signoff/semburst.toml and the layout
+fault were all caught. doc/datasheet.md gives every row of that run, made by `make datasheet` in
+the same clone. The corners are tt (2.5 V, 27 C), ss_cold (2.375 V, -40 C), ss_hot (2.375 V,
+85 C) and ff_hot (2.625 V, 85 C).
 
 | Figure | Limit | Result | Worst corner | Bench, source |
 |---|---|---|---|---|
-| Burst settling, worse of +20 mV and -20 mV | 40 ns max | 34.7 ns | ss_hot | burst, extracted |
+| Burst settling, worse of +20 mV and -20 mV | 40 ns max | 34.8 ns | ss_hot | burst, extracted |
 | Payload bit errors, sequencer in the transient | 0 | 0 | every corner | burst, extracted |
 | Wake-up from pd falling, from a supply ramp | 150 ns max | 103.6 ns | ss_hot | wake, extracted |
-| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.098 mV | tt | offset_dc, extracted |
+| Residual offset at DC, \|mean\| + 3 sigma, 30 seeds | 1 mV max | 0.089 mV | tt | offset_dc, extracted |
 | Bandwidth, -3 dB | 6 GHz min | 8.74 GHz | ss_hot | ac, extracted |
 | Midband gain | 32 dB min | 36.2 dB | ss_hot | ac, extracted |
 | Output swing at bit centres | 400 mVpp min | 491 mVpp | ss_hot | burst, extracted |
@@ -53,7 +53,7 @@ and ff_hot (2.625 V, 85 C).
 | Offset loop margin, preamble / payload | 60 deg min | 64.7 / 89.2 deg | ff_hot | loop, extracted |
 | Bias start-up from a supply ramp | 1000 ns max | 86 ns | ss_cold | startup, schematic |
 | Input noise, 10 MHz to 6 GHz (stretch) | 300 uVrms max | 198 uVrms | ss_hot | noise, extracted |
-| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 3.4 ps | ss_cold | jitter, extracted |
+| Deterministic jitter, PRBS7 (stretch, devices silent) | 15 ps max | 2.9 ps | ff_hot | jitter, extracted |
 | Sequencer setup / hold slack, 5 % derate | 0 ns min | 0.28 / 0.12 ns | slow / fast library | seq_flow |
 
 Rows of the project's own, from the same run:
@@ -62,7 +62,7 @@ Rows of the project's own, from the same run:
 |---|---|---|---|---|
 | Burst of 20 mV plus the chain's 3-sigma offset (31.05 mV) | 40 ns max | 34.9 to 35.5 ns, none in the window at ss_hot | ss_hot | burst, extracted |
 | Restart of the opposite offset, no burst_reset | 40 ns max | 29.6 ns at ff_hot, 38.3 ns at tt, 42.2 ns at ss_cold, none in the window at ss_hot | ss_hot | burst, extracted |
-| Open chain offset, \|mean\| + 3 sigma, 30 seeds | 16 mV max | 11.05 mV | tt | chain_offset, schematic |
+| Open chain offset, \|mean\| + 3 sigma, 30 seeds | 16 mV max | 9.28 mV | tt | chain_offset, schematic |
 | Null shift between the Gm cells, 3 sigma | 0.1 mV max | 0.128 mV | tt | offset_dc, extracted |
 | Fast cell on after a restart | 10 ns max | 15.5 ns | ss_hot | int_start, extracted |
 | Integrator start-up | 60 ns max | 61.9 ns | ff_hot | int_start, extracted |
@@ -154,10 +154,13 @@ configuration in signoff/, which includes the sequencer bench, reset test and fl
 
     make test
 
-The run of commit 8eacd6e took 18.9 minutes on 8 cores and 118.0 CPU-minutes (the user time of
-`time bash .ci/run`), within the 180 CPU-minutes that a 2-core machine allows within CI's 120
-minutes. The run of commit 158de23 in this form, with the memory and threshold benches and KLU, ended SIGNOFF PASS for core and schematic and SIGNOFF OPEN for semburst, with every failed row in signoff/pending. It took 50.3 minutes and 222.6 CPU-minutes, but another whole CI run shared the machine for its first 12 minutes and two other simulations for all of it, so neither figure is a measure of the run alone. The model agreement bench is not part of it (see signoff/pending). The burst bench alone took 49 CPU-minutes over the four corners in a separate run of
-commit 725f51e.
+The run of commit 7d3e702 (`time bash .ci/run` in a clean clone, alone on an 8-core machine)
+ended SIGNOFF PASS for core and schematic and SIGNOFF OPEN for semburst, with every failed row in
+signoff/pending. It took 47.9 minutes and 285.8 CPU-minutes of user time. That is more than the
+240 CPU-minutes that two cores give within CI's 120 minutes, so a 2-core machine would not finish
+it in time. By the times of their run folders, the burst bench took 72 minutes over its four
+corners, the wake bench 67 (two transients a corner), the power bench 35 over its two corners and
+offset_dc 27. The model agreement bench is not part of it (see signoff/pending).
 
 Longer runs are make targets whose results go into doc/ with the command that made them:
 

@@ -168,3 +168,21 @@ def test_burst_figures_without_payload_keep_the_settling():
     bare = channel.burst_figures(table, dcmap, burst, 10e-9, channel.WINDOW, payload=False)
     assert bare["settle"] == pytest.approx(full["settle"])
     assert bare["errors"] is None and bare["swing"] is None
+
+
+def start_lines(**start):
+    """The supply, pd and tran lines of a deck from one start state."""
+    burst = channel.Burst(start=40e-9, offset=0.02, lead=0.0, window=20e-9, with_runs=False)
+    text = channel.deck("header.spice", "cells.spice", 1.7, [burst], 80e-9, [(40e-9, 0)],
+                        channel.pulse_events(40e-9, 1), [], **start)
+    lines = text.splitlines()
+    return tuple(next(line for line in lines if line.startswith(head)) for head in ("Vvcc ", "Vpd ", "tran "))
+
+
+def test_deck_start_states():
+    vcc, pd, tran = start_lines()
+    assert "PWL" in vcc and pd.startswith("Vpd pd_mac 0 PWL(0 {vddl}") and tran.endswith(" uic")
+    vcc, pd, tran = start_lines(from_op=True)
+    assert vcc == "Vvcc vcc 0 {vdd}" and pd.startswith("Vpd pd_mac 0 PWL(0 0") and not tran.endswith("uic")
+    vcc, pd, tran = start_lines(from_op=True, pd_high=True)
+    assert vcc == "Vvcc vcc 0 {vdd}" and pd.startswith("Vpd pd_mac 0 PWL(0 {vddl}") and not tran.endswith("uic")

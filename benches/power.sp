@@ -31,8 +31,8 @@ Xdut inp inn outp outn clear bw_switch pd vcc vddl 0 semburst
 tran 25p 450n uic
 
 * Average once the macro is up
-* Its current is within 0.1 % of its final value from 225 ns at every corner (a 600 ns run of
-* this deck with pd held low, extracted core).
+* In 600 ns runs with pd held low (extracted core) the power from 225 ns was within 0.1 % of its
+* value at 575 ns at tt, ss_cold and ss_hot. At ff_hot it still rose by 0.4 % over that time.
 let p_total = -v(vcc)*i(Vvcc) - v(vddl)*i(Vvddl)
 meas tran p_active avg p_total from=225n to=250n
 meas tran i_down avg i(Vvcc) from=430n to=450n

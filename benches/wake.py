@@ -51,7 +51,8 @@ SETUP = 0.2e-9
 # ss_cold from zero state).
 ramp = wake("ramp", edges[30] - SETUP, from_op=False)
 # From the settled power-down state, the macro's state between bursts: the operating point with
-# pd high, and pd falling 26 ns in.
+# pd high, and pd falling 26 ns in. clear and bw_switch are low in that operating point, because
+# the sequencer's outputs start low, and rise when its reset acts 5 ns in.
 settled = wake("settled", edges[8] - SETUP, from_op=True)
 
 # The specification's row judges the ramp start, and a row of the project's own the settled one.

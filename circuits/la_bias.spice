@@ -73,9 +73,10 @@ XMkon ssink pdb rsink vss sg13_hv_nmos w=8u l=1u ; cuts the sink in power-down
 XRsink rsink vss vss rppd w=2u l=24u b=0 ; about 280 uA while kicking
 
 * Wake precharge
-* Each chain line drives a few pF of tail gates, which its 50 uA would take 60 to 100 ns to
-* charge at ss_cold after the core has started. While pd is low and the line is below its
-* threshold, a follower from vcc charges it in a few ns. The detector is a copy of the receiving
+* The lines of the gain chain and the boost drive a few pF of tail gates each, which their 50 uA
+* would take 60 to 100 ns to charge at ss_cold after the core has started. ib_gm comes up first
+* and is left out. While pd is low and a line is below its threshold, a follower from vcc charges
+* it in about 10 ns. The detector is a copy of the receiving
 * reference, so it passes 50 uA at the line's final level against the 20 uA pull-up. The
 * follower turns off about 0.1 V below that level, and the reference current does the rest.
 * In power-down the detector node is held low, so the followers are off.

@@ -313,5 +313,6 @@ Review of the drawn core
      - Wake-up from the settled power-down state missed 150 ns at ss_cold, with the chain's bias
        lines still charging.
      - high
-     - la_bias precharges each chain line until a copy of its reference sees it near its level.
+     - la_bias precharges each line of the chain and the boost until a copy of its reference
+       sees it near its level.
      - wake bench, row wake_up_settled

@@ -270,12 +270,13 @@ Wake-up from the settled power-down state
   The wake bench first started only from a supply ramp. From the macro's power-down operating
   point, with pd falling 0.2 ns before the clock edge that samples it, the wake-up at ss_cold ended
   its 160 ns window at 2.05 mV and never came within 1 mV (wake, extracted). la_bias's PTAT lines
-  come up about 30 ns after pd at ss_cold, and the gain stages' tail gate lines, 3 to 6 pF each,
-  then charge from 50 uA, so the chain drew 19 mA of about 26 mA when clear fell 72 ns after pd.
-  The loop began to acquire late, the fast window closed about 2 mV short, and the payload loop
-  could not remove that within the row. The start from a supply ramp passed in 111.0 ns only
-  because its chain came up slightly sooner. A wake precharge in la_bias now charges each chain
-  line through a follower from vcc until a copy of its receiving reference sees the line within
+  come up about 30 ns after pd at ss_cold, and the gain stages' tail gate lines, 3 to 6 pF each
+  by their gate area, then charge from 50 uA, so the macro drew about 19 mA when clear fell,
+  against 26 mA once up (a copy of the wake deck with bias nodes saved, pd 25 ns in). The loop
+  began to acquire late, the fast window closed about 2 mV short, and the payload loop could not
+  remove that within the row. The start from a supply ramp passed in 111.0 ns, and why it passed
+  was not examined. A wake precharge in la_bias now charges each line of the gain chain and the
+  boost through a follower from vcc until a copy of its receiving reference sees the line within
   about 0.1 V of its level. Both starts then wake in 103.2 to 103.6 ns at every corner (wake,
   extracted), that is the 72 ns wake count and one acquisition. At -40 C with the tt and ff
   corners at 2.375 V and at 2.625 V they wake in 103.2 to 103.4 ns (wake, extracted, a run of
@@ -301,8 +302,9 @@ Power deck at power-up
 Active power read before the macro was up
   The power deck averaged from 110 to 135 ns after its supply ramp, while the macro's current was
   still rising, and read 70.2 mW at tt (power, extracted). A 600 ns run of the deck with pd held
-  low read 64.0 mW over 100 to 125 ns and 77.8 mW from 200 ns on at tt, and within 0.1 % of the
-  final value from 225 ns at every corner (power, extracted). The mean is now taken from 225 to
+  low read 64.0 mW over 100 to 125 ns and 77.8 mW from 200 ns on at tt, and from 225 ns it was
+  within 0.1 % of its value at 575 ns at tt, ss_cold and ss_hot (power, extracted). At ff_hot it
+  still rose by 0.4 % over that time. The mean is now taken from 225 to
   250 ns, pd rises at 250 ns, and the power-down current is read 180 ns later, as before. With
   the wake precharge in la_bias the deck reads 78.2 mW at tt and 1.66 uA at ff_hot (power,
   extracted).
